@@ -1,0 +1,205 @@
+"""Whole-converter run: trim search at the corner, then 48 decisions at dC = 0.15 pF."""
+
+import argparse
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TCLK = 1 / 960e3
+FIRST_EDGE = 0.5e-6
+FRAME = 16
+RESET_FRAMES = 2
+DECISIONS = 48
+AC_FREQUENCY = 1e3
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class Ngspice:
+    """ngspice in pipe mode, one command at a time."""
+
+    MARK = "padchop-command-done"
+
+    def __init__(self, folder, log):
+        self.log = log
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def run(self, command):
+        self.process.stdin.write(f"{command}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            lines.append(line.rstrip("\n"))
+        else:
+            raise RuntimeError(f"ngspice ended during: {command}")
+        for line in lines:
+            lowered = line.lower()
+            if "error" in lowered and "no error" not in lowered:
+                raise RuntimeError(f"ngspice: {line.strip()} (during: {command})")
+        return lines
+
+    def value(self, expression):
+        for line in self.run(f"print {expression}"):
+            name, _, number = line.partition(" = ")
+            if name.strip() == expression.replace(" ", ""):
+                return float(number.split(",")[0])
+        raise RuntimeError(f"ngspice printed no value for {expression}")
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.process.wait(timeout=60)
+
+
+def capacitance(spice, source):
+    """Charge that a 1 V AC step on `source` moves into the sense node, as a capacitance."""
+    spice.run(f"alter @{source}[acmag]=1")
+    spice.run(f"ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}")
+    current = complex(spice.value("real(i(v_vcm_meter))"), spice.value("imag(i(v_vcm_meter))"))
+    # a meter's AC sits between the pin and the plate, so the plate moves by -1 V
+    drive = -1.0
+    if source == "vref_src":
+        drive = complex(spice.value("real(v(vref))"), spice.value("imag(v(vref))"))
+    spice.run(f"alter @{source}[acmag]=0")
+    return -(current / drive).imag / (2 * math.pi * AC_FREQUENCY)
+
+
+def hold_reset(spice, vdd, held):
+    """The board holds RSTI for the AC runs, because d_cosim outputs sit at zero in an operating point."""
+    spice.run(f"alter v_rsti_force dc={vdd if held else 0}")
+    spice.run(f"alter r_rsti_force {200 if held else 1e12}")
+    spice.run(f"alter r_rsti {1e12 if held else 200}")
+
+
+def search_trim(spice, vdd):
+    """Sensor, baseline and bit weights from AC runs in the reset state, then the nearest code."""
+    hold_reset(spice, vdd, True)
+    sensor = capacitance(spice, "v_meter_cb")
+    reference = capacitance(spice, "v_meter_cr")
+    if not (4e-12 < sensor < 6e-12 and 4e-12 < reference < 5e-12):
+        raise RuntimeError(f"sensor reads CB = {sensor:.4e} F, CR = {reference:.4e} F")
+    plates = capacitance(spice, "vref_src")
+    weights = []
+    for bit in range(measure.TRIM_BITS):
+        spice.run(f"alter v_t{bit} dc={vdd}")
+        weights.append(capacitance(spice, "vref_src") - plates)
+        spice.run(f"alter v_t{bit} dc=0")
+    hold_reset(spice, vdd, False)
+    code, residual = measure.nearest_code(sensor - reference, weights)
+    return sensor, reference, weights, code, residual
+
+
+def first_edge_after(time):
+    return FIRST_EDGE + math.ceil((time - FIRST_EDGE) / TCLK) * TCLK
+
+
+def write_deck(folder, dc, release, extra):
+    vvp = folder / "sequencer_cosim.vvp"
+    subprocess.run(
+        ["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/sequencer.sv"),
+         str(ROOT / "benches/sequencer_cosim.sv")], check=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    deck = folder / "loop.sp"
+    deck.write_text("\n".join([
+        "padchop whole converter",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells/integrator.spice'}",
+        f".include {ROOT / 'cells/padchop.spice'}",
+        f".param delta_c={dc} t_release={release}",
+        f'.model seq d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f".include {ROOT / 'benches/loop.spice'}",
+        *extra,
+        ".end",
+        ""]))
+    return deck
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dc", type=float, default=0.15e-12, help="pressure signal in farads")
+    parser.add_argument("--release", type=float, default=25e-6, help="reset release in seconds")
+    parser.add_argument("--extra", action="append", default=[], help="more netlist lines")
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = write_deck(folder, arguments.dc, arguments.release, arguments.extra)
+
+    # frames after the reset release, clocked on the board's edges
+    converting = first_edge_after(arguments.release) + (FRAME * RESET_FRAMES - 1) * TCLK
+    stop = converting + (DECISIONS + 1) * FRAME * TCLK + 2 * TCLK
+
+    # d_cosim runs only the first analysis of a session, so the search and the transient
+    # are two sessions of the same deck, which draw the same mismatch from the same seed
+    with open(folder / "search.log", "w") as log:
+        spice = Ngspice(folder, log)
+        spice.run(f"source {deck}")
+        sensor, reference, weights, code, residual = search_trim(spice, vdd)
+        spice.close()
+
+    with open(folder / "transient.log", "w") as log:
+        spice = Ngspice(folder, log)
+        spice.run(f"source {deck}")
+        for bit in range(measure.TRIM_BITS):
+            spice.run(f"alter v_t{bit} dc={vdd if code >> bit & 1 else 0}")
+        spice.run("save v(fb) v(valid) v(vcm) v(xdut.sp) v(xdut.sn) i(vdd_src) "
+                  + " ".join(f"v(c{bit})" for bit in range(16)))
+        spice.run(f"tran 20n {stop:.6e}")
+        spice.run(f"meas tran idd_mean avg i(vdd_src) from={converting:.6e} to={stop:.6e}")
+        idd = spice.value("idd_mean")
+        end = stop - TCLK
+        spice.run(f"meas tran sp_end find v(xdut.sp) at={end:.6e}")
+        spice.run(f"meas tran sn_end find v(xdut.sn) at={end:.6e}")
+        spice.run(f"meas tran vcm_end find v(vcm) at={end:.6e}")
+        summing_cm = (spice.value("sp_end") + spice.value("sn_end")) / 2 - spice.value("vcm_end")
+        count = 0
+        for bit in range(16):
+            spice.run(f"meas tran count_bit{bit} find v(c{bit}) at={end:.6e}")
+            count |= (spice.value(f"count_bit{bit}") > vdd / 2) << bit
+        spice.run(f"wrdata {folder / 'decisions.txt'} v(fb) v(valid)")
+
+        # the same draw as the search's, or the code belongs to another sample
+        spice.run("save i(v_vcm_meter) v(vref)")
+        hold_reset(spice, vdd, True)
+        drawn = capacitance(spice, "v_meter_cb")
+        spice.close()
+    if abs(drawn - sensor) > 1e-6 * sensor:
+        raise RuntimeError(f"the transient session drew CB = {drawn:.6e} F, the search {sensor:.6e} F")
+
+    times, (feedback, valid) = measure.read_columns(folder / "decisions.txt", 2)
+    bits = measure.decisions(times, feedback, valid, vdd)
+    if sum(bits) != count:
+        raise RuntimeError(f"sequencer counted {count} ones, the feedback waveform shows {sum(bits)}")
+    result = measure.density(bits, DECISIONS)
+
+    print(f"trim_code = {code}")
+    print(f"baseline_untrimmed_sch_pct = {100 * (sensor - reference) / measure.FULL_SCALE:.3f}")
+    print(f"trim_residual_sch_pct = {100 * residual / measure.FULL_SCALE:.3f}")
+    print(f"trim_unit_ff = {1e15 * weights[0]:.3f}")
+    print(f"density = {result:.4f}")
+    print(f"idd_ua = {-1e6 * idd:.3f}")
+    print(f"summing_cm_mv = {1e3 * summing_cm:.2f}")
+    print("bitstream: " + "".join(str(bit) for bit in bits[:DECISIONS]))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu time: {used.ru_utime + used.ru_stime:.1f} s")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,90 @@
+* sense-node excitation and transfer switches
+
+.subckt excite_inv VDD VSS A Y
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends excite_inv
+
+.subckt excite_nor VDD VSS A B Y
+xpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb Y B mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends excite_nor
+
+* plate driver on the reference rail: the pfet stays off with its gate at VDD above VREF
+.subckt excite_driver VREF VSS A Y
+xp Y A VREF VREF sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 pF off-chip plate in a few ns
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends excite_driver
+
+.subckt excite_nand VREF VSS A B Y
+xpa Y A VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb Y B VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna Y A mid VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends excite_nand
+
+.subckt excite_tg VDD VSS A B ON OFF
+xn A ON B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp A OFF B VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends excite_tg
+
+* minimum switch, so the keeper injects little charge into the summing node
+.subckt excite_tg_small VDD VSS A B ON OFF
+xn A ON B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp A OFF B VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends excite_tg_small
+
+.subckt excite VDD VSS VREF VCM SNS EXS EXR EXT SP SN P1 P2 PLATE FB RSTI
+
+* input buffers
+xi_p1a VDD VSS P1 p1_b excite_inv
+xi_p1b VDD VSS p1_b p1_on excite_inv
+xi_p2a VDD VSS P2 p2_b excite_inv
+xi_p2b VDD VSS p2_b p2_on excite_inv
+xi_pla VDD VSS PLATE plate_b excite_inv
+xi_plb VDD VSS plate_b plate_on excite_inv
+xi_fba VDD VSS FB fb_b excite_inv
+xi_fbb VDD VSS fb_b fb_on excite_inv
+xi_rsa VDD VSS RSTI rsti_b excite_inv
+xi_rsb VDD VSS rsti_b rsti_on excite_inv
+xi_float VDD VSS p1_on p2_on float excite_nor
+xi_floatb VDD VSS float float_b excite_inv
+
+* plate drivers
+xd_exs VREF VSS plate_b EXS excite_driver
+xd_exr VREF VSS plate_on EXR excite_driver
+xd_ext VREF VSS plate_on EXT excite_driver
+xd_co VREF VSS plate_b co_plate excite_driver
+xd_ref VREF VSS plate_on fb_on ref_plate excite_nand
+
+* offset and reference capacitors, four equal 12.1 um plates (300 fF typical)
+* a plate tracks CREF at every corner while the sensor on the bench does not
+xc_ref SNS ref_plate sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xc_hr1 SNS ref_plate sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xc_hr2 SNS ref_plate sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xc_o SNS co_plate sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* transfer switches
+xs_sp VDD VSS SNS SP p2_on p2_b excite_tg $ 13 pF sense node settles in tens of ns
+xs_sn VDD VSS SNS SN p1_on p1_b excite_tg
+
+* sense node held at VCM through the integrator reset, so no leaked charge survives into the first frame
+xs_rst VDD VSS SNS VCM rsti_on rsti_b excite_tg
+
+* common-mode keepers, on the summing nodes only while SNS floats
+xk_sp VDD VSS SP keep_p float float_b excite_tg_small
+xk_spr VDD VSS keep_p VCM float_b float excite_tg_small
+xk_sn VDD VSS SN keep_n float float_b excite_tg_small
+xk_snr VDD VSS keep_n VCM float_b float excite_tg_small
+xc_keep_p keep_p VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc_keep_n keep_n VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* wire estimate
+cw_sns SNS VSS 40f
+cw_exs EXS VSS 20f
+cw_exr EXR VSS 20f
+cw_ext EXT VSS 30f
+
+.ends excite
