@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -18,6 +19,7 @@ FRAME = 16
 RESET_FRAMES = 2
 DECISIONS = 48
 AC_FREQUENCY = 1e3
+SPAN_BASELINES = (4.5e-12, 4.75e-12, 5.0e-12, 5.25e-12, 5.5e-12)
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -92,7 +94,7 @@ def search_trim(spice, vdd):
     hold_reset(spice, vdd, True)
     sensor = capacitance(spice, "v_meter_cb")
     reference = capacitance(spice, "v_meter_cr")
-    if not (4e-12 < sensor < 6e-12 and 4e-12 < reference < 5e-12):
+    if not (4e-12 < sensor < 6e-12 and 4.4e-12 < reference < 4.6e-12):
         raise RuntimeError(f"sensor reads CB = {sensor:.4e} F, CR = {reference:.4e} F")
     plates = capacitance(spice, "vref_src")
     weights = []
@@ -109,41 +111,52 @@ def first_edge_after(time):
     return FIRST_EDGE + math.ceil((time - FIRST_EDGE) / TCLK) * TCLK
 
 
-def write_deck(folder, dc, release, extra):
+def write_deck(folder, dc, release, leak=None, sense_start=None, baseline=5e-12):
     vvp = folder / "sequencer_cosim.vvp"
     subprocess.run(
         ["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/sequencer.sv"),
          str(ROOT / "benches/sequencer_cosim.sv")], check=True)
     (folder / ".spiceinit").write_text(SPICE_INIT)
-    deck = folder / "loop.sp"
-    deck.write_text("\n".join([
+
+    top = ROOT / "cells/padchop.spice"
+    if leak is not None:
+        # leakage case: the top level with a current drawn from each summing node
+        text, found = re.subn(r"^\.ends padchop$", f"i_leak_sp SP VSS {leak}\ni_leak_sn SN VSS {leak}\n.ends padchop",
+                              top.read_text(), flags=re.MULTILINE)
+        if found != 1:
+            raise RuntimeError(f"{top}: no single '.ends padchop' to add the leakage before")
+        top = folder / "padchop_leak.spice"
+        top.write_text(text)
+
+    lines = [
         "padchop whole converter",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells/integrator.spice'}",
-        f".include {ROOT / 'cells/padchop.spice'}",
-        f".param delta_c={dc} t_release={release}",
+        f".include {top}",
+        f".param cb={baseline} delta_c={dc} t_release={release}",
         f'.model seq d_cosim simulation="ivlng" sim_args=["{vvp}"]',
         f".include {ROOT / 'benches/loop.spice'}",
-        *extra,
-        ".end",
-        ""]))
+    ]
+    if sense_start is not None:
+        lines.append(f".ic v(sns)={sense_start}")
+    name = "loop" if sense_start is None else f"loop_sense_{sense_start:g}"
+    if baseline != 5e-12:
+        name += f"_cb_{baseline * 1e12:g}p"
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines + [".end", ""]))
     return deck
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--dc", type=float, default=0.15e-12, help="pressure signal in farads")
-    parser.add_argument("--release", type=float, default=25e-6, help="reset release in seconds")
-    parser.add_argument("--extra", action="append", default=[], help="more netlist lines")
-    arguments = parser.parse_args()
+def converting_start(release):
+    """Start of the first converting frame, where rst_int falls."""
+    return first_edge_after(release) + (FRAME * RESET_FRAMES - 1) * TCLK
 
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = write_deck(folder, arguments.dc, arguments.release, arguments.extra)
 
-    # frames after the reset release, clocked on the board's edges
-    converting = first_edge_after(arguments.release) + (FRAME * RESET_FRAMES - 1) * TCLK
+def convert(folder, vdd, dc, release, leak):
+    """Trim search, then 48 decisions; prints the density figures."""
+    deck = write_deck(folder, dc, release, leak=leak)
+    converting = converting_start(release)
     stop = converting + (DECISIONS + 1) * FRAME * TCLK + 2 * TCLK
 
     # d_cosim runs only the first analysis of a session, so the search and the transient
@@ -197,6 +210,64 @@ def main():
     print(f"idd_ua = {-1e6 * idd:.3f}")
     print(f"summing_cm_mv = {1e3 * summing_cm:.2f}")
     print("bitstream: " + "".join(str(bit) for bit in bits[:DECISIONS]))
+
+
+def sense_reset(folder, vdd, release):
+    """Sense node against VCM at the end of the integrator reset, from either rail."""
+    released = converting_start(release)
+    worst = 0.0
+    for start in (0.0, vdd):
+        deck = write_deck(folder, 0.15e-12, release, sense_start=start)
+        with open(folder / f"sense_{start:g}.log", "w") as log:
+            spice = Ngspice(folder, log)
+            spice.run(f"source {deck}")
+            spice.run("save v(sns) v(vcm)")
+            spice.run(f"tran 20n {released + 4 * TCLK:.6e}")
+            spice.run(f"meas tran sense_end find v(sns) at={released - 0.1e-6:.6e}")
+            spice.run(f"meas tran vcm_end find v(vcm) at={released - 0.1e-6:.6e}")
+            error = spice.value("sense_end") - spice.value("vcm_end")
+            spice.close()
+        print(f"sense_from_{'vss' if start == 0 else 'vdd'}_mv = {1e3 * error:.3f}")
+        worst = max(worst, abs(error))
+    print(f"sense_reset_mv = {1e3 * worst:.3f}")
+
+
+def trim_span(folder, vdd):
+    """Trim search alone over the sensor baselines that the trim must cancel."""
+    worst = 0.0
+    for baseline in SPAN_BASELINES:
+        deck = write_deck(folder, 0.15e-12, 25e-6, baseline=baseline)
+        with open(folder / f"span_{baseline * 1e12:g}p.log", "w") as log:
+            spice = Ngspice(folder, log)
+            spice.run(f"source {deck}")
+            sensor, reference, weights, code, residual = search_trim(spice, vdd)
+            spice.close()
+        label = f"{baseline * 1e12:.2f}".replace(".", "p")
+        print(f"span_code_cb{label} = {code}")
+        print(f"span_residual_cb{label}_pct = {100 * residual / measure.FULL_SCALE:.3f}")
+        worst = max(worst, abs(residual))
+    print(f"trim_span_residual_pct = {100 * worst / measure.FULL_SCALE:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dc", type=float, default=0.15e-12, help="pressure signal in farads")
+    parser.add_argument("--release", type=float, default=25e-6, help="reset release in seconds")
+    parser.add_argument("--leak", help="current drawn from each summing node, as a SPICE value")
+    parser.add_argument("--trim-span", action="store_true",
+                        help="trim search alone at baselines of 4.5 to 5.5 pF")
+    parser.add_argument("--sense-reset", action="store_true",
+                        help="start the sense node at each rail and stop after the reset")
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if arguments.sense_reset:
+        sense_reset(folder, vdd, arguments.release)
+    elif arguments.trim_span:
+        trim_span(folder, vdd)
+    else:
+        convert(folder, vdd, arguments.dc, arguments.release, arguments.leak)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time: {used.ru_utime + used.ru_stime:.1f} s")
 

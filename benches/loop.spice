@@ -1,5 +1,5 @@
 * whole-converter testbench: supplies, sensor, sequencer and the padchop top level
-* expects vdd, vref, vcm, delta_c, t_release and the model seq from the deck around it
+* expects vdd, vref, vcm, cb, delta_c, t_release and the model seq from the deck around it
 
 .param tclk = {1/960k}
 .param edge = 2n
@@ -21,16 +21,17 @@ v_vcm_meter vcm_board vcm 0
 .param mim_ca = {sw_cap_mim_ca}
 .param mim_dw = {sw_cap_mim_dw*1e6}
 .param side_1p = {sqrt(1p/mim_ca) - mim_dw}
+.param side_cb = {sqrt(cb/5/mim_ca) - mim_dw}
 .param side_half = {sqrt(0.5p/mim_ca) - mim_dw}
 .param side_dc = {sqrt(max(delta_c, 1f)/mim_ca) - mim_dw}
 
-* baseline CB = 5.0 pF, EXS to SNS
+* baseline CB, EXS to SNS, in five equal parts
 v_meter_cb exs cb_plate dc 0 ac 0
-xcb1 sns_s cb_plate sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
-xcb2 sns_s cb_plate sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
-xcb3 sns_s cb_plate sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
-xcb4 sns_s cb_plate sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
-xcb5 sns_s cb_plate sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
+xcb1 sns_s cb_plate sky130_fd_pr__cap_mim_m3_1 w={side_cb} l={side_cb}
+xcb2 sns_s cb_plate sky130_fd_pr__cap_mim_m3_1 w={side_cb} l={side_cb}
+xcb3 sns_s cb_plate sky130_fd_pr__cap_mim_m3_1 w={side_cb} l={side_cb}
+xcb4 sns_s cb_plate sky130_fd_pr__cap_mim_m3_1 w={side_cb} l={side_cb}
+xcb5 sns_s cb_plate sky130_fd_pr__cap_mim_m3_1 w={side_cb} l={side_cb}
 
 * pressure signal dC on the same plate
 v_meter_dc exs dc_plate dc 0 ac 0

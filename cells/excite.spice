@@ -74,12 +74,14 @@ xs_sn VDD VSS SNS SN p1_on p1_b excite_tg
 xs_rst VDD VSS SNS VCM rsti_on rsti_b excite_tg
 
 * common-mode keepers, on the summing nodes only while SNS floats
+* 1 pF against about 26 pF of summing-node common-mode capacitance and two refreshes a
+* frame settle a leak in about 0.2 ms; the differential charge they move is the chopped offset
 xk_sp VDD VSS SP keep_p float float_b excite_tg_small
 xk_spr VDD VSS keep_p VCM float_b float excite_tg_small
 xk_sn VDD VSS SN keep_n float float_b excite_tg_small
 xk_snr VDD VSS keep_n VCM float_b float excite_tg_small
-xc_keep_p keep_p VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc_keep_n keep_n VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc_keep_p keep_p VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc_keep_n keep_n VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * wire estimate
 cw_sns SNS VSS 40f

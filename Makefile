@@ -1,0 +1,44 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/padchop.toml
+BUILD := build
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all loop build rtl unit test signoff logic clean
+
+all: loop
+
+# whole converter at the typical corner, 48 decisions at 0.15 pF
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
+
+build: rtl
+
+rtl: $(BUILD)/rtl/sequencer_tb.vvp $(BUILD)/rtl/sequencer_cosim.vvp $(BUILD)/rtl/sequencer.json
+
+$(BUILD)/rtl/sequencer_tb.vvp: rtl/sequencer.sv tests/logic/sequencer_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/rtl/sequencer_cosim.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# synthesis check only: the sequencer must map to gates with no latch
+$(BUILD)/rtl/sequencer.json: rtl/sequencer.sv
+	@mkdir -p $(@D)
+	yosys -q -p "read_slang $<; synth -top sequencer; check -assert; write_json $@"
+
+logic:
+	sh benches/logic.sh
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+test: build unit signoff
+
+clean:
+	rm -rf $(BUILD)
