@@ -1,0 +1,150 @@
+.subckt ota_inv VDD VSS A Y
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives four switch gates
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about equal edges
+.ends ota_inv
+
+.subckt ota_switch VDD VSS A B ON OFF WN=2 WP=2
+xmn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w={WN} l=0.15 ad={0.29*WN} as={0.29*WN} pd={2*(WN+0.29)} ps={2*(WN+0.29)} $ lvt to conduct at 0.75 V from 1.62 V
+xmp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w={WP} l=0.35 ad={0.29*WP} as={0.29*WP} pd={2*(WP+0.29)} ps={2*(WP+0.29)} $ shortest lvt pfet
+.ends ota_switch
+
+.subckt ota VDD VSS VCM IB SP SN OP ON CH CHB
+
+* chop control
+xinvch VDD VSS CH straight ota_inv
+xinvchb VDD VSS CHB crossed ota_inv
+
+* input chopper
+xin1 VDD VSS SP inp straight crossed ota_switch WN=2 WP=2 $ small to keep injection down
+xin2 VDD VSS SN inn straight crossed ota_switch WN=2 WP=2
+xin3 VDD VSS SP inn crossed straight ota_switch WN=2 WP=2
+xin4 VDD VSS SN inp crossed straight ota_switch WN=2 WP=2
+
+* bias reference and mirrors
+xmref IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode, 1 uA from the bias block
+xmtail tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 8 uA
+xmloadp outp IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten units, 10 uA
+xmloadn outn IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten units, 10 uA
+xmcmtail cmtail IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four units, 4 uA
+
+* Without these two devices, both outputs at VDD is a second stable state. The inputs follow
+* the outputs through the reset switches, the pair and the loads turn off, and nothing lifts
+* the first stage. They stay off while the tail source is saturated and carry the tail current
+* into the first stage once the input common mode leaves the range of the pair.
+xmclampp stage1p IB tail VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+xmclampn stage1n IB tail VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+
+* input pair
+xm1p0 stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 200/2 a side for offset and headroom at 0.75 V
+xm1p1 stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1p2 stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1p3 stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1p4 stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1p5 stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1p6 stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1p7 stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1n0 stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1n1 stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1n2 stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1n3 stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1n4 stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1n5 stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1n6 stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xm1n7 stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+
+* first stage loads
+xm3p0 stage1p cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long and weak, low gm and flicker next to the pair
+xm3p1 stage1p cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3n0 stage1n cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3n1 stage1n cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage
+xm5p outp stage1p VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=3 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ l=3 for output resistance
+xm5n outn stage1n VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=3 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+
+* miller compensation
+xrzp stage1p zerop VSS sky130_fd_pr__res_high_po w=0.69 l=10 $ 5.2 kohm, a little above 1/gm of xm5
+xccp0 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 7 x 1.5 pF, unity-feedback ugf near 1 MHz
+xccp1 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp2 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp3 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp4 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp5 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp6 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xrzn stage1n zeron VSS sky130_fd_pr__res_high_po w=0.69 l=10
+xccn0 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn1 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn2 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn3 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn4 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn5 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn6 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+
+* common-mode sense
+xrsp0 outp sensep1 VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ 16 x 250 kohm, light load on the second stage
+xrsp1 sensep1 sensep2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp2 sensep2 sensep3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp3 sensep3 sensep4 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp4 sensep4 sensep5 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp5 sensep5 sensep6 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp6 sensep6 sensep7 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp7 sensep7 sensep8 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp8 sensep8 sensep9 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp9 sensep9 sensep10 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp10 sensep10 sensep11 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp11 sensep11 sensep12 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp12 sensep12 sensep13 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp13 sensep13 sensep14 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp14 sensep14 sensep15 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsp15 sensep15 cmsense VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn0 outn sensen1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn1 sensen1 sensen2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn2 sensen2 sensen3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn3 sensen3 sensen4 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn4 sensen4 sensen5 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn5 sensen5 sensen6 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn6 sensen6 sensen7 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn7 sensen7 sensen8 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn8 sensen8 sensen9 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn9 sensen9 sensen10 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn10 sensen10 sensen11 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn11 sensen11 sensen12 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn12 sensen12 sensen13 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn13 sensen13 sensen14 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn14 sensen14 sensen15 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn15 sensen15 cmsense VSS sky130_fd_pr__res_high_po w=0.35 l=250
+
+* Each sense resistor is bypassed by 2 pF, far above the parasitics of cmsense. A smaller
+* bypass leaves a slow pole-zero pair in the common-mode loop, which the unequal summing-node
+* loads turn into a differential settling tail.
+xcsp0 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp1 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn0 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn1 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* common-mode amplifier
+xm70 cmfb cmsense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt for headroom at 0.75 V
+xm71 cmfb cmsense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm80 cmref VCM cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm81 cmref VCM cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm9 cmfb cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one load unit, copied twice into each side
+xm10 cmref cmref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balances xm9
+
+* output chopper
+xout1 VDD VSS outp OP straight crossed ota_switch WN=2 WP=4 $ wider pfet for the upper output range
+xout2 VDD VSS outn ON straight crossed ota_switch WN=2 WP=4
+xout3 VDD VSS outn OP crossed straight ota_switch WN=2 WP=4
+xout4 VDD VSS outp ON crossed straight ota_switch WN=2 WP=4
+
+* wire estimates
+cwinp inp VSS 5f $ wire estimate
+cwinn inn VSS 5f $ wire estimate
+cwtail tail VSS 10f $ wire estimate
+cwstage1p stage1p VSS 5f $ wire estimate
+cwstage1n stage1n VSS 5f $ wire estimate
+cwoutp outp VSS 20f $ wire estimate
+cwoutn outn VSS 20f $ wire estimate
+cwcmsense cmsense VSS 5f $ wire estimate
+cwcmfb cmfb VSS 10f $ wire estimate
+
+.ends ota

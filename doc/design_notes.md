@@ -1,0 +1,51 @@
+# Design notes
+
+Failures met while designing padchop, each with its cause and its fix. Figures come from the schematic unless a note says otherwise.
+
+## Converter and benches
+
+**Trim unit too small for a fixed sensor.** With the bench sensor held at its stated value, a 5.5 pF baseline against the 4.5 pF CR needs 1.0 pF of trim at cap low, where 127 units of 1.95 um give only 0.91 pF. The unit is now 2.065 um, which gives 8.0 fF at cap low (1.016 pF for 127 units) and 11.9 fF at cap high, where half a unit is 1.98% of full scale. The window for a square unit that meets both ends is only 2.051 to 2.075 um, so the residual at cap high has almost no margin.
+
+**Density at the cap corners.** The on-chip CREF moves by about -12% and +13% at cap low and cap high while the sensor does not, so the density at 0.15 pF leaves 0.5. With CO and CHR of two and four trim units it reaches 0.556 at cap low, and one count in 48 decisions (0.021) then crosses the 0.56 limit. CO and CHR are 0.3 and 0.6 pF plates of the same 12.1 um size as CREF, which brings the ideal density to 0.523 at cap low and 0.480 at cap high, at the cost of using densities 0.33 to 0.67 for the span.
+
+**A parameter named dc.** A bench parameter called `dc` was substituted into every `dc` keyword of the source lines. It is now `delta_c`.
+
+**d_cosim runs one analysis a session.** A second analysis in the same ngspice session finds a co-simulator with no ports, and every output stays at zero. The trim search and the transient are therefore two sessions of one deck. Both draw the same mismatch from the same seed, and the transient session measures CB again after its transient and fails if the value differs from the search's.
+
+**d_cosim has no operating point.** Its outputs sit at zero in an operating point, so RSTI was low during the AC runs of the trim search and the sense node floated (CB read 1e-21 F). The board holds RSTI through a resistor that is opened for the transient.
+
+**Meter sign.** The AC meters sit between a pin and its plate, so the plate moves by -1 V, and the first search read CB as -5 pF. The drive of a meter is now taken as -1 V.
+
+**Icarus misreports `$isunknown`.** Icarus 13 returned 1 from `$isunknown` on known vectors, so the reset test counted every output as unknown. The testbench uses a reduction XOR compared with `'bx` instead.
+
+**Power-up reset without an edge.** With rst_n low from time zero the asynchronous reset had no edge, so the outputs were unknown until the first clock. The testbench starts rst_n unknown and drives it low after 1 ns, as a reset at power-up does.
+
+## Bias
+
+**Supply sensitivity.** Plain mirrors of L = 2 um moved the outputs 9% over 1.62 to 1.98 V, and L = 8 um only halved that. The outputs are cascoded, with the cascode gate lifted about 0.2 V above the mirror gate by res_high_po units. They now move 0.5% over the supply range.
+
+**Slow self-cascode.** Self-cascode outputs with wide top devices put about 20 pF on the gate line and started far too slowly. Small cascode devices with the resistor level shift replaced them.
+
+**Width ratio in one instance.** A W = 12 um device against W = 4 um gave a ratio of 3.28, because the kit's model bins depend on width. Every ratio is made of repeated identical units.
+
+**Start-up current.** An inverter-style start-up with an always-on long pull-up drew about 80 nA. The start-up node is now pulled up by a small mirror copy and pulled down only in the zero-current state, and the path then carries a few pA.
+
+**Stuck zero state.** A pull-down on the start-up node that relied on leakage left the zero state for more than 60 us. It is now driven from the mirror gate, which also made its hold capacitor unnecessary.
+
+**Slow start at ss_cold.** Cascodes of 4/4 um put about 2 pF on the cascode gate behind the 0.6 Mohm shift resistor, and ss_cold took 8.8 us to start. Cascodes of 2/1 um bring it to 4.7 us.
+
+**Ringing in the bench.** Trapezoidal integration rang on the ammeter currents, and the settled reading alternated by 0.5%. The start-up deck uses Gear integration.
+
+**Bias pin voltage.** A pfet_01v8 diode of 4/2 um at 1 uA puts each IB pin 1.12 to 1.18 V below VDD, so at ss_cold with 1.62 V the bias outputs see only 0.44 V. They stay saturated down to about 0.25 V.
+
+## Comparator
+
+**Regeneration stepped over.** At the default reltol of 1e-3 ngspice stepped over the latch's regeneration and decided wrongly even at 20 mV. Every simulation runs at reltol = 1e-4.
+
+**State-dependent load.** A 0.5 mV input repeated the previous decision, because the set-reset NAND inputs loaded the latch outputs by a capacitance that depended on the stored state. Two inverters on each latch output make both sides look alike during reset.
+
+**Offset.** The first lvt preamplifier pair (10/1 um) and small latch devices gave 2.85 mV sigma. The pair is 20/2 um and the latch pairs 4/0.5 and 2/0.3 um, which gives 1.3 mV sigma over eight samples at tt.
+
+**Kickback.** With the larger latch the kickback reached 2.8 mV, because the latch pulls its input gates down about 0.2 V when it fires and the preamplifier's drain overlap passes the step back to its inputs. 100 fF on each preamplifier output bring it to 0.5 mV, almost all common mode.
+
+**Bench lost under mismatch.** A crossing measure found nothing where an offset above the 0.5 mV test input kept Q still. Each small strobe now follows a preset of the opposite answer, and the delay is measured only where Q moved.
