@@ -64,9 +64,9 @@ class Ngspice:
         raise RuntimeError(f"ngspice printed no value for {expression}")
 
     def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        self.process.wait(timeout=60)
+        # drain what ngspice prints on its way out, or a full pipe holds it forever
+        remaining, _ = self.process.communicate("quit\n")
+        self.log.write(remaining)
 
 
 def capacitance(spice, source):

@@ -49,3 +49,29 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 **Kickback.** With the larger latch the kickback reached 2.8 mV, because the latch pulls its input gates down about 0.2 V when it fires and the preamplifier's drain overlap passes the step back to its inputs. 100 fF on each preamplifier output bring it to 0.5 mV, almost all common mode.
 
 **Bench lost under mismatch.** A crossing measure found nothing where an offset above the 0.5 mV test input kept Q still. Each small strobe now follows a preset of the opposite answer, and the delay is measured only where Q moved.
+
+## OTA and integrator
+
+**Second stable state.** At ss_cold the OTA found an operating point with both outputs at VDD and 3.8 uA. The inputs follow the outputs through the reset switches, the pair and the loads turn off, and nothing lifts the first stage. Two pfets from the tail to the first-stage outputs, gated by the bias line, stay off in normal operation and carry the tail current into the first stage once the input common mode leaves the pair's range.
+
+**Compatibility mode.** Plain ngspice gave mirror currents about 10% lower than the sign-off runs, which use `ngbehavior=hsa` and read `nf` differently. Runs by hand use the same start-up file.
+
+**Stray figures.** `meas` prints "name = value" lines, which the sign-off tool reads as figures. The benches send those to /dev/null and echo only their figures.
+
+**Phase wrap in the common-mode loop.** The common-mode margin read 444 degrees at ff_hot with SNS on SP, because the VCM-driven loop gain is negative at DC (the CMFB pair's common-mode rejection limits it) and the continuous phase started at 180 degrees. The bench reads the plain phase at crossover, and a margin above 180 degrees counts as negative.
+
+**Load flicker.** First-stage loads of W/L = 1/2 had 0.6 times the pair's gm, and their flicker dominated at 100 kHz. They are now W/L = 1/8 with L = 16 um.
+
+**Settling tail.** A 0.5 pF bypass across the common-mode sense resistors left a slow pole-zero pair in the CMFB loop, and the unequal summing-node loads turned it into a differential error of 1.6e-4 (tt) and 2.4e-4 (ss_cold) after four clocks. A 2 pF bypass gives 2.9e-5 and 6.7e-5.
+
+**Gain at ff_hot.** The second-stage nfet at L = 1 um with 2 Mohm sense resistors gave 78 dB. At 60/3 um with 4 Mohm it gives 81.5 dB.
+
+**Bench bias of the summing nodes.** 10 Gohm across each CINT let junction leakage move the summing nodes by 14 mV at tt and more at 85 C. The loop-gain bench uses 100 Mohm.
+
+**Thermal noise above its budget.** `.noise` (an estimate) gives about 35 uV rms integrated over the closed-loop bandwidth with SNS open and 50 uV with SNS on SP at tt, about three times the 12 uV guide for half the kT/C power. It is set by 2 kT gamma (1 + r) beta / CC with the 8 uA first stage and the lvt pfet's gm/Id of about 17 /V. Meeting it would take about 100 pF of CC and a slower loop, or about seven times the first-stage current. The SNDR row belongs to the model, which is not built yet, so the figure stands open there.
+
+## Excitation
+
+**Mid-rail switches at ss_cold.** A plain pfet does not conduct at 0.75 V from a 1.62 V supply at -20 C, which left the sense-node switches, the reset switch of SNS and the keepers on their nfets alone. They are lvt transmission gates (L = 0.35 um for the pfet, the kit's shortest lvt pfet).
+
+**Charge left on the floating common mode.** The transfer bench with CINT of 5 pF integrated 0.454 of the plate charge in a half frame (tt, schematic), close to the 2 CINT / (2 CINT + C_SNS) = 0.44 of the second review. CINT of 25 pF raises it to 0.818.

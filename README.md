@@ -1,0 +1,80 @@
+# padchop
+
+padchop is a chopped first-order charge-balancing capacitance-to-digital converter for a differential MEMS pressure sensor, delivered as transistor-level IP on SKY130. It converts a 0.3 pF span on a 5 pF sense capacitor into a one-bit stream at 60 kHz, whose density balances the sensor's capacitance change against an on-chip reference capacitor. The integrator OTA is chopped at 30 kHz, half the frame rate, so its offset and flicker noise leave the 10 Hz signal band while the integrating capacitors stay outside the choppers.
+
+```
+ EXS --||-- CS = CB + dC (sensor)                         CINT 25 pF
+ EXR --||-- CR (sensor)          P2                   +------||------+
+ EXT --||-- CT (trim, 7 bit)  +--/-- SP --------------+  +--------+  |
+ FB  --||-- CREF + CHR        |                       +--| CH1    |--+-- ON --+
+ PLATE-||-- CO             SNS                           |  OTA   |           +--> comparator --> COMP
+            (all on SNS)      |                       +--| CH2    |--+-- OP --+    (preamplifier,
+ RSTI: SNS to VCM             +--/-- SN --------------+  +--------+  |             StrongARM, SR latch)
+ keepers: SP, SN to VCM          P1                   +------||------+
+ while SNS floats                                          CINT 25 pF
+
+ sequencer (rtl/sequencer.sv): CLK 960 kHz -> P1 P2 PLATE FB CHOP STROBE RSTI, COMP -> FB and count
+ bias: constant-gm beta multiplier -> 1 uA to the OTA and 1 uA to the comparator
+```
+
+## Operation
+
+A frame is 16 periods of the 960 kHz clock and makes one decision. The sense node SNS is connected to the summing node SP in clocks 2 to 7 and to SN in clocks 9 to 14. The plates move in clock 3 and return in clock 10, so each frame moves a differential charge of 2 VREF (CS + CO - CR - CT - FB (CREF + CHR)) into the integrator and no common-mode charge. CHOP swaps both choppers in clock 0, a whole clock away from either transfer, and the comparator is strobed in clock 15. FB takes the decision at the next clock 0.
+
+With the trim code that cancels the baseline, the mean of FB is (dC + CO) / (CREF + CHR). CO is 0.3 pF and CHR 0.6 pF, of the same 12.1 um plate as the 0.3 pF CREF, so a 0.15 pF input gives a density of 0.5 at the typical corner and the 0.3 pF span maps to 0.33 to 0.67.
+
+| Clock | P2 | P1 | PLATE | Event |
+|---|---|---|---|---|
+| 0 | 0 | 0 | A | CHOP toggles, FB takes the decision of clock 15 |
+| 1 | 0 | 0 | A | the OTA settles after the chop swap, keepers refresh |
+| 2 to 7 | 1 | 0 | A, then B from clock 3 | SNS on SP |
+| 8 | 0 | 0 | B | keepers refresh |
+| 9 to 14 | 0 | 1 | B, then A from clock 10 | SNS on SN |
+| 15 | 0 | 0 | A | STROBE |
+
+While rst_n is low and for two frames after its release, RSTI closes the CINT reset switches and ties SNS to VCM, and P1 and P2 stay open. chop_en low holds CHOP still for the unchopped reference mode.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | input | 1.5 V plate reference |
+| VCM | input | 0.75 V common-mode reference |
+| SNS | analog | sensor common electrode |
+| EXS, EXR | output | drives of the sensor plate CS and the reference plate CR |
+| T0 to T6 | input | baseline trim code, 2.065 um units (9.8 fF typical) |
+| P1, P2, PLATE, FB, CHOP, STROBE, RSTI | input | phases from the sequencer |
+| COMP | output | comparator decision to the sequencer |
+
+The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n, comp and chop_en in, and p1, p2, plate, fb, chop, strobe, rst_int, count (ones in the bitstream since reset) and valid (one clock at each decision) out.
+
+## Blocks
+
+| Block | File | Content |
+|---|---|---|
+| bias | `cells/bias.spice` | beta multiplier on res_high_po with start-up, cascoded 1 uA outputs |
+| ota | `cells/ota.spice` | input chopper, two-stage Miller OTA with nulling resistors, resistive-sense CMFB, output chopper |
+| excite | `cells/excite.spice` | plate drivers, CREF, CHR and CO, transfer switches, the reset switch of SNS, common-mode keepers |
+| trim | `cells/trim.spice` | seven binary groups of 2.065 um cap_mim_m3_1 units |
+| comparator | `cells/comparator.spice` | lvt preamplifier, StrongARM latch, NAND set-reset latch |
+| integrator | `cells/integrator.spice` | the OTA, CINT of 25 pF a side and its reset switches |
+| padchop | `cells/padchop.spice` | the analog top level |
+
+## Results
+
+RESULTS_TABLE
+
+Open items, with their reasons, are in `signoff/pending`, which CI prints.
+
+## Tools and tests
+
+The project needs the `signoff` sign-off command, ngspice 45 with its d_cosim co-simulation of Icarus Verilog, Icarus Verilog 13, Yosys with read_slang, and Python 3 with pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | the whole converter at tt, 48 decisions at 0.15 pF, printing the density |
+| `make test` | builds the RTL, runs the unit tests and `signoff run signoff/padchop.toml` |
+| `make logic` | the sequencer's self-checking testbench in Icarus |
+
+The loop bench (`benches/loop.py`) sizes the bench sensor at each corner from the kit's MIM parameters, so the sensor keeps its stated capacitance while the on-chip capacitors move. It then searches the trim code in AC runs in the reset state, picks the nearest code over all 128, and runs the transient with the sequencer in d_cosim.
