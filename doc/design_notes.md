@@ -75,3 +75,7 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 **Mid-rail switches at ss_cold.** A plain pfet does not conduct at 0.75 V from a 1.62 V supply at -20 C, which left the sense-node switches, the reset switch of SNS and the keepers on their nfets alone. They are lvt transmission gates (L = 0.35 um for the pfet, the kit's shortest lvt pfet).
 
 **Charge left on the floating common mode.** The transfer bench with CINT of 5 pF integrated 0.454 of the plate charge in a half frame (tt, schematic), close to the 2 CINT / (2 CINT + C_SNS) = 0.44 of the second review. CINT of 25 pF raises it to 0.818.
+
+**Sense node left floating in reset.** With the SNS reset switch held open, the sense node sat 587 mV above VCM at the end of the integrator reset when it started at VDD, and 134 mV below when it started at VSS (reset_sense bench, tt, schematic). With the switch it sits at VCM to within the bench's resolution.
+
+**Keepers under leakage.** With 1 nA drawn from each summing node, the summing-node common mode ended 8.2 mV below VCM after 48 decisions with the keepers, and 26.8 mV below without them, still falling (loop_leak bench, tt, schematic).
