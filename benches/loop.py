@@ -82,16 +82,8 @@ def capacitance(spice, source):
     return -(current / drive).imag / (2 * math.pi * AC_FREQUENCY)
 
 
-def hold_reset(spice, vdd, held):
-    """The board holds RSTI for the AC runs, because d_cosim outputs sit at zero in an operating point."""
-    spice.run(f"alter v_rsti_force dc={vdd if held else 0}")
-    spice.run(f"alter r_rsti_force {200 if held else 1e12}")
-    spice.run(f"alter r_rsti {1e12 if held else 200}")
-
-
 def search_trim(spice, vdd):
     """Sensor, baseline and bit weights from AC runs in the reset state, then the nearest code."""
-    hold_reset(spice, vdd, True)
     sensor = capacitance(spice, "v_meter_cb")
     reference = capacitance(spice, "v_meter_cr")
     if not (4e-12 < sensor < 6e-12 and 4.4e-12 < reference < 4.6e-12):
@@ -102,7 +94,6 @@ def search_trim(spice, vdd):
         spice.run(f"alter v_t{bit} dc={vdd}")
         weights.append(capacitance(spice, "vref_src") - plates)
         spice.run(f"alter v_t{bit} dc=0")
-    hold_reset(spice, vdd, False)
     code, residual = measure.nearest_code(sensor - reference, weights)
     return sensor, reference, weights, code, residual
 
@@ -111,7 +102,10 @@ def first_edge_after(time):
     return FIRST_EDGE + math.ceil((time - FIRST_EDGE) / TCLK) * TCLK
 
 
-def write_deck(folder, dc, release, leak=None, sense_start=None, baseline=5e-12):
+def write_decks(folder, dc, release, leak=None, sense_start=None, baseline=5e-12):
+    """Two decks of one netlist: the trim search with the board holding the reset state,
+    and the transient with the sequencer in d_cosim. Both add their logic after every
+    device that draws mismatch, so the two sessions draw the same sample from one seed."""
     vvp = folder / "sequencer_cosim.vvp"
     subprocess.run(
         ["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/sequencer.sv"),
@@ -128,24 +122,38 @@ def write_deck(folder, dc, release, leak=None, sense_start=None, baseline=5e-12)
         top = folder / "padchop_leak.spice"
         top.write_text(text)
 
-    lines = [
+    common = [
         "padchop whole converter",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells/integrator.spice'}",
         f".include {top}",
         f".param cb={baseline} delta_c={dc} t_release={release}",
-        f'.model seq d_cosim simulation="ivlng" sim_args=["{vvp}"]',
         f".include {ROOT / 'benches/loop.spice'}",
     ]
     if sense_start is not None:
-        lines.append(f".ic v(sns)={sense_start}")
+        common.append(f".ic v(sns)={sense_start}")
     name = "loop" if sense_start is None else f"loop_sense_{sense_start:g}"
     if baseline != 5e-12:
         name += f"_cb_{baseline * 1e12:g}p"
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines + [".end", ""]))
-    return deck
+
+    search = folder / f"{name}_search.sp"
+    search.write_text("\n".join(common + [f".include {ROOT / 'benches/loop_reset.spice'}", ".end", ""]))
+    transient = folder / f"{name}.sp"
+    transient.write_text("\n".join(common + [
+        f'.model seq d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f".include {ROOT / 'benches/loop_sequencer.spice'}", ".end", ""]))
+    return search, transient
+
+
+# capacitances that carry a mismatch draw, from the bench sensor to the last block of the top level
+FINGERPRINT = ("@c.xcb1.c1[capacitance]", "@c.xcr5.c1[capacitance]",
+               "@c.xdut.xexcite.xc_ref.c1[capacitance]", "@c.xdut.xtrim.xu0.xc.c1[capacitance]",
+               "@c.xdut.xcomparator.xcpp.c1[capacitance]")
+
+
+def fingerprint(spice):
+    return [spice.value(probe) for probe in FINGERPRINT]
 
 
 def converting_start(release):
@@ -155,21 +163,23 @@ def converting_start(release):
 
 def convert(folder, vdd, dc, release, leak):
     """Trim search, then 48 decisions; prints the density figures."""
-    deck = write_deck(folder, dc, release, leak=leak)
+    search, transient = write_decks(folder, dc, release, leak=leak)
     converting = converting_start(release)
     stop = converting + (DECISIONS + 1) * FRAME * TCLK + 2 * TCLK
 
-    # d_cosim runs only the first analysis of a session, so the search and the transient
-    # are two sessions of the same deck, which draw the same mismatch from the same seed
+    # d_cosim serves one analysis a session, so the AC runs of the search go in a session of their own
     with open(folder / "search.log", "w") as log:
         spice = Ngspice(folder, log)
-        spice.run(f"source {deck}")
+        spice.run(f"source {search}")
+        drawn = fingerprint(spice)
         sensor, reference, weights, code, residual = search_trim(spice, vdd)
         spice.close()
 
     with open(folder / "transient.log", "w") as log:
         spice = Ngspice(folder, log)
-        spice.run(f"source {deck}")
+        spice.run(f"source {transient}")
+        if fingerprint(spice) != drawn:
+            raise RuntimeError("the transient session drew another mismatch sample than the search")
         for bit in range(measure.TRIM_BITS):
             spice.run(f"alter v_t{bit} dc={vdd if code >> bit & 1 else 0}")
         spice.run("save v(fb) v(valid) v(vcm) v(xdut.sp) v(xdut.sn) i(vdd_src) "
@@ -187,14 +197,7 @@ def convert(folder, vdd, dc, release, leak):
             spice.run(f"meas tran count_bit{bit} find v(c{bit}) at={end:.6e}")
             count |= (spice.value(f"count_bit{bit}") > vdd / 2) << bit
         spice.run(f"wrdata {folder / 'decisions.txt'} v(fb) v(valid)")
-
-        # the same draw as the search's, or the code belongs to another sample
-        spice.run("save i(v_vcm_meter) v(vref)")
-        hold_reset(spice, vdd, True)
-        drawn = capacitance(spice, "v_meter_cb")
         spice.close()
-    if abs(drawn - sensor) > 1e-6 * sensor:
-        raise RuntimeError(f"the transient session drew CB = {drawn:.6e} F, the search {sensor:.6e} F")
 
     times, (feedback, valid) = measure.read_columns(folder / "decisions.txt", 2)
     bits = measure.decisions(times, feedback, valid, vdd)
@@ -217,7 +220,7 @@ def sense_reset(folder, vdd, release):
     released = converting_start(release)
     worst = 0.0
     for start in (0.0, vdd):
-        deck = write_deck(folder, 0.15e-12, release, sense_start=start)
+        _, deck = write_decks(folder, 0.15e-12, release, sense_start=start)
         with open(folder / f"sense_{start:g}.log", "w") as log:
             spice = Ngspice(folder, log)
             spice.run(f"source {deck}")
@@ -236,7 +239,7 @@ def trim_span(folder, vdd):
     """Trim search alone over the sensor baselines that the trim must cancel."""
     worst = 0.0
     for baseline in SPAN_BASELINES:
-        deck = write_deck(folder, 0.15e-12, 25e-6, baseline=baseline)
+        deck, _ = write_decks(folder, 0.15e-12, 25e-6, baseline=baseline)
         with open(folder / f"span_{baseline * 1e12:g}p.log", "w") as log:
             spice = Ngspice(folder, log)
             spice.run(f"source {deck}")

@@ -1,5 +1,5 @@
 * whole-converter testbench: supplies, sensor, sequencer and the padchop top level
-* expects vdd, vref, vcm, cb, delta_c, t_release and the model seq from the deck around it
+* expects vdd, vref, vcm, cb, delta_c and t_release from the deck around it
 
 .param tclk = {1/960k}
 .param edge = 2n
@@ -51,27 +51,14 @@ xcpad_s exs 0 sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
 xcpad_r exr 0 sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
 r_bond sns_s sns 1
 
-* clock, reset and chop enable from the board
+* board side of the logic: the sequencer or the reset-state sources drive the *_a nodes
+* from a file included after this one, so that every device drawing mismatch comes first
+* and the search and the transient draw the same sample from the same seed
 v_clk clk_a 0 pulse(0 {vdd} 0.5u {edge} {edge} {tclk/2 - edge} {tclk})
 v_rst rst_a 0 pwl(0 0 {t_release} 0 {t_release + edge} {vdd})
 v_chop_en chop_en_a 0 dc {vdd}
-a_in [clk_a rst_a comp_a chop_en_a] [clk_d rst_d comp_d chop_en_d] to_logic
-.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
 r_comp comp comp_a 100
 c_comp comp_a 0 5f
-
-* sequencer, compiled Verilog in d_cosim
-a_seq [clk_d rst_d comp_d chop_en_d]
-+ [p1_d p2_d plate_d fb_d chop_d strobe_d rsti_d valid_d
-+  c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] seq
-
-a_out [p1_d p2_d plate_d fb_d chop_d strobe_d rsti_d valid_d]
-+ [p1_a p2_a plate_a fb_a chop_a strobe_a rsti_a valid_a] to_analog
-a_count [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
-+ [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise={edge} t_fall={edge})
-
-* logic outputs through the wiring of the digital block
 r_p1 p1_a p1 200
 r_p2 p2_a p2 200
 r_plate plate_a plate 200
@@ -81,11 +68,6 @@ r_strobe strobe_a strobe 200
 r_rsti rsti_a rsti 200
 r_valid valid_a valid 200
 c_valid valid 0 5f
-
-* integrator reset held by the board during the trim search, because d_cosim
-* outputs sit at zero in an operating point; open during the transient
-v_rsti_force rsti_force 0 dc 0
-r_rsti_force rsti_force rsti 1e12
 
 * trim code pins, set by the search before the transient
 v_t0 t0_s 0 dc 0

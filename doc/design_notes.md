@@ -10,9 +10,7 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 
 **A parameter named dc.** A bench parameter called `dc` was substituted into every `dc` keyword of the source lines. It is now `delta_c`.
 
-**d_cosim runs one analysis a session.** A second analysis in the same ngspice session finds a co-simulator with no ports, and every output stays at zero. The trim search and the transient are therefore two sessions of one deck. Both draw the same mismatch from the same seed, and the transient session measures CB again after its transient and fails if the value differs from the search's.
-
-**d_cosim has no operating point.** Its outputs sit at zero in an operating point, so RSTI was low during the AC runs of the trim search and the sense node floated (CB read 1e-21 F). The board holds RSTI through a resistor that is opened for the transient.
+**d_cosim runs one analysis a session.** A second analysis in the same ngspice session found a co-simulator with no ports, and every output stayed at zero. d_cosim also has no operating point of its own, so its outputs sat at zero during the AC runs of the trim search, RSTI was low and the sense node floated (CB read 1e-21 F). Worse, one mismatch sample hung for good in the restart of the co-simulator between two AC runs. The search therefore runs in a session of its own, on the same netlist with the sequencer's reset state held by board sources, and the transient runs in a second session with the sequencer in d_cosim. Both decks add their logic after every device that draws mismatch, and the transient session compares five capacitances across the circuit with the search session's before it starts, so a different sample fails the run.
 
 **Meter sign.** The AC meters sit between a pin and its plate, so the plate moves by -1 V, and the first search read CB as -5 pF. The drive of a meter is now taken as -1 V.
 
