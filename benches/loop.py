@@ -52,7 +52,8 @@ class Ngspice:
             raise RuntimeError(f"ngspice ended during: {command}")
         for line in lines:
             lowered = line.lower()
-            if "error" in lowered and "no error" not in lowered:
+            if ("error" in lowered and "no error" not in lowered) or "unable to open" in lowered \
+                    or "mismatched xspice/co-simulator" in lowered:
                 raise RuntimeError(f"ngspice: {line.strip()} (during: {command})")
         return lines
 
@@ -141,7 +142,8 @@ def write_decks(folder, dc, release, leak=None, sense_start=None, baseline=5e-12
     search.write_text("\n".join(common + [f".include {ROOT / 'benches/loop_reset.spice'}", ".end", ""]))
     transient = folder / f"{name}.sp"
     transient.write_text("\n".join(common + [
-        f'.model seq d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        # ngspice lowers the case of the netlist, sim_args too, so the name is relative to the run folder
+        f'.model seq d_cosim simulation="ivlng" sim_args=["{vvp.name}"]',
         f".include {ROOT / 'benches/loop_sequencer.spice'}", ".end", ""]))
     return search, transient
 

@@ -12,6 +12,8 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 
 **d_cosim runs one analysis a session.** A second analysis in the same ngspice session found a co-simulator with no ports, and every output stayed at zero. d_cosim also has no operating point of its own, so its outputs sat at zero during the AC runs of the trim search, RSTI was low and the sense node floated (CB read 1e-21 F). Worse, one mismatch sample hung for good in the restart of the co-simulator between two AC runs. The search therefore runs in a session of its own, on the same netlist with the sequencer's reset state held by board sources, and the transient runs in a second session with the sequencer in d_cosim. Both decks add their logic after every device that draws mismatch, and the transient session compares five capacitances across the circuit with the search session's before it starts, so a different sample fails the run.
 
+**Lower-cased co-simulation path.** ngspice lowers the case of the netlist, the string of d_cosim's sim_args too, so in a clone under a folder with capitals the co-simulator found no program, ran with no ports, and the loop bench saw no decision. The compiled sequencer is named relative to the run folder, and the bench fails on ngspice's "unable to open" and port-count warnings.
+
 **Meter sign.** The AC meters sit between a pin and its plate, so the plate moves by -1 V, and the first search read CB as -5 pF. The drive of a meter is now taken as -1 V.
 
 **Icarus misreports `$isunknown`.** Icarus 13 returned 1 from `$isunknown` on known vectors, so the reset test counted every output as unknown. The testbench uses a reduction XOR compared with `'bx` instead.
