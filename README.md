@@ -63,7 +63,36 @@ The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n, comp and chop_en in
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/padchop.toml` in CI (its `spec/table.md`), on the schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the model of errors and noise is not built, so its rows print no figure.
+
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Density over 48 decisions at 0.15 pF, typical | 0.46 to 0.54 | 0.500 | tt | schematic, loop |
+| Density, every corner | 0.44 to 0.56 | 0.542 | ff_hot (0.500 at tt and ss_cold) | schematic, loop |
+| Density, typical with mismatch (3 samples) | 0.46 to 0.54 | 0.500 | tt | schematic, loop |
+| Supply current, typical | at most 60 uA | 38.6 uA | tt (30.1 at ss_cold, 52.4 at ff_hot) | schematic, loop |
+| OTA DC gain under the integrator load | at least 70 dB | 84.0 dB | ss_cold (81.5 at ff_hot) | schematic, ota_ac |
+| Differential loop phase margin, worst of three states | at least 60 deg | 74.0 deg | ff_hot | schematic, ota_ac |
+| CMFB phase margin | at least 45 deg | 74.3 deg | tt | schematic, ota_ac |
+| Bias start-up | at most 20 us | 4.68 us | ss_cold | schematic, startup |
+| Bias start-up with mismatch (8 samples) | at most 20 us | 3.29 us | tt | schematic, startup |
+| Sequencer testbench failures and unknown outputs | 0 | 0 and 0 | one run | Icarus, logic |
+| SNDR, baseline after trim, model density agreement | see the specification | not built | | model |
+| Sequencer flow violations and slack | see the specification | not built | | flow |
+
+The project's own rows hold the cases of the design review on the transistors.
+
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Share of the plate charge integrated in one half frame | at least 0.7 | 0.818 | tt | schematic, transfer |
+| Residual baseline after the trim search, baselines 4.5 to 5.5 pF | at most 2% | 1.56% | tt (1.33% at ff_hot) | schematic, trim_span |
+| Sense node against VCM at the end of reset, from either rail | at most 5 mV | 0 mV | every corner | schematic, reset_sense |
+| Summing-node common mode with 1 nA drawn from each summing node | within 20 mV | -9.0 mV | ff_hot | schematic, loop_leak |
+| Density with 1 nA drawn from each summing node | 0.44 to 0.56 | 0.542 | ff_hot | schematic, loop_leak |
+| Comparator wrong decisions at 0.5 mV | 0 | 0 | every corner | schematic, comparator |
+| Comparator offset, 3 sigma of 8 samples | at most 10 mV | 3.3 mV | tt | schematic, comparator |
+
+One whole-converter run (search and transient, about 0.86 ms simulated) took 296 s of ngspice CPU time at tt and 298 s at ss_cold on one thread, with seven other runs beside it, and the whole `signoff run` took about 9.5 minutes on 8 cores.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
