@@ -14,13 +14,9 @@ loop:
 
 build: rtl
 
-rtl: $(BUILD)/rtl/sequencer_tb.vvp $(BUILD)/rtl/sequencer_cosim.vvp $(BUILD)/rtl/sequencer.json
+rtl: $(BUILD)/rtl/sequencer_tb.vvp $(BUILD)/rtl/sequencer.json
 
 $(BUILD)/rtl/sequencer_tb.vvp: rtl/sequencer.sv tests/logic/sequencer_tb.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
-
-$(BUILD)/rtl/sequencer_cosim.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

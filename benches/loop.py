@@ -108,10 +108,11 @@ def write_decks(folder, dc, release, leak=None, sense_start=None, baseline=5e-12
     and the transient with the sequencer in d_cosim. Both add their logic after every
     device that draws mismatch, so the two sessions draw the same sample from one seed."""
     vvp = folder / "sequencer_cosim.vvp"
-    subprocess.run(
-        ["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/sequencer.sv"),
-         str(ROOT / "benches/sequencer_cosim.sv")], check=True)
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    if not vvp.exists():
+        subprocess.run(
+            ["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/sequencer.sv"),
+             str(ROOT / "benches/sequencer_cosim.sv")], check=True)
+        (folder / ".spiceinit").write_text(SPICE_INIT)
 
     top = ROOT / "cells/padchop.spice"
     if leak is not None:

@@ -61,7 +61,7 @@ Second review
    * - 1
      - The input common mode floats, so a plate charge Q also lifts both summing nodes. With CINT of 5 pF only 2 CINT / (2 CINT + C_SNS) = 0.44 of Q is integrated in a half frame, and the input-referred kT/C noise rises by 1 / sqrt(0.44).
      - high
-     - CINT is 25 pF a side, which raises the share to about 0.79. The share enters the model's charge equation and noise budget when the model is built.
+     - CINT is 25 pF a side. The transfer bench measures a share of 0.818 at tt (0.454 with 5 pF). The share enters the model's charge equation and noise budget when the model is built.
      - ``transfer`` (share of the plate charge integrated in one half frame), *model*
    * - 2
      - The bench sensor was made of kit capacitors that shrink with the on-chip ones, which hid a short trim range and loop overload at cap low. A real 5.5 pF baseline against a 4.5 pF CR needs 1.0 pF of trim there.
