@@ -92,7 +92,7 @@ The project's own rows hold the cases of the design review on the transistors.
 | Comparator wrong decisions at 0.5 mV | 0 | 0 | every corner | schematic, comparator |
 | Comparator offset, 3 sigma of 8 samples | at most 10 mV | 3.3 mV | tt | schematic, comparator |
 
-One whole-converter run (trim search and a transient of about 0.86 ms) took 272 s of ngspice CPU time at tt and 279 s at ss_cold on one thread, with seven other runs beside it, and the whole `.ci/run` took 9.3 minutes on 8 cores.
+One whole-converter run (trim search and a transient of about 0.86 ms) took 315 s of ngspice CPU time at tt and 297 s at ss_cold on one thread, with seven other runs beside it, and the whole `.ci/run` took 9.8 minutes on 8 cores.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
