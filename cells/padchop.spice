@@ -14,7 +14,7 @@ xi_chb VDD VSS chop_b chop_on padchop_inv
 xbias VDD VSS ibota ibcmp bias
 xintegrator VDD VSS VCM ibota SP SN OP ON chop_on chop_b RSTI integrator
 xexcite VDD VSS VREF VCM SNS EXS EXR EXT SP SN P1 P2 PLATE FB RSTI excite
-xtrim VDD VSS SNS EXT T0 T1 T2 T3 T4 T5 T6 trim
+xtrim VDD VSS VREF SNS EXT T0 T1 T2 T3 T4 T5 T6 trim
 xcomparator VDD VSS ibcmp OP ON STROBE COMP comp_b comparator
 
 * wire estimate
