@@ -4,7 +4,7 @@ BUILD := build
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all loop build rtl unit test signoff logic clean
+.PHONY: all loop build rtl unit test signoff logic crossings mismatch clean
 
 all: loop
 
@@ -35,6 +35,13 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 test: build unit signoff
+
+# outside CI: block benches at the corner crossings, and mismatch at the extremes, tabled under build/
+crossings:
+	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash crossings/run.sh crossings
+
+mismatch:
+	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash crossings/run.sh mismatch
 
 clean:
 	rm -rf $(BUILD)
