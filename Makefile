@@ -1,10 +1,12 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/padchop.toml
+CONFIGS := signoff/padchop.toml signoff/ota.toml
 BUILD := build
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all loop build rtl unit test signoff logic crossings mismatch clean
+.PHONY: all loop build rtl layout unit test signoff logic crossings mismatch clean
 
 all: loop
 
@@ -12,7 +14,7 @@ all: loop
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
 
-build: rtl
+build: rtl layout
 
 rtl: $(BUILD)/rtl/sequencer_tb.vvp $(BUILD)/rtl/sequencer.json
 
@@ -25,6 +27,16 @@ $(BUILD)/rtl/sequencer.json: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	yosys -q -p "read_slang $<; synth -top sequencer; check -assert; write_json $@"
 
+# the OTA core, drawn by a klayout.db script, and its picture in doc/
+layout: $(BUILD)/layout/ota.gds
+
+$(BUILD)/layout/ota.gds: layout/ota.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/ota.py $@
+
+doc/ota_layout.png: $(BUILD)/layout/ota.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
 logic:
 	sh benches/logic.sh
 
@@ -32,7 +44,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: build unit signoff
 
