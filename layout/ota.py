@@ -16,7 +16,7 @@ SIZES = {
     "pair": {"w": 5, "l": 2, "fingers": 40},
     "load": {"w": 2, "l": 16},
     "second": {"w": 5, "l": 3, "fingers": 12},
-    "miller": {"w": 0.69, "l": 10, "cap": 27.24, "count": 21},
+    "miller": {"w": 0.69, "l": 20, "cap": 27.24, "count": 21},
     "sense": {"w": 0.35, "l": 250, "count": 16, "cap": 22.21, "bypass": 8},
     "cmfb_pair": {"w": 5, "l": 2, "fingers": 2},
     "cmfb_load": {"w": 2, "l": 16, "fingers": 2},
@@ -316,7 +316,7 @@ def draw():
     sense, gate_filter, miller = SIZES["sense"], SIZES["filter"], SIZES["miller"]
     resistors = [(sense["w"], sense["l"], 0)] * (2 * sense["count"])
     resistors += [(gate_filter["w"], gate_filter["l"], 0)] * gate_filter["count"]
-    resistors += [(miller["w"], miller["l"], 0), (miller["w"], miller["l"], 6)]
+    resistors += [(miller["w"], miller["l"], 0), (miller["w"], miller["l"], miller["l"] // 2)]
     n, m = sense["count"], gate_filter["count"]
     chains = [(list(range(n)), "outp", "cmsense"), (list(range(n, 2 * n)), "outn", "cmsense"),
               (list(range(2 * n, 2 * n + m)), "IB", "ibf"),
