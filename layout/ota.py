@@ -8,10 +8,9 @@ SIZES = {
     "inverter": {"wn": 0.5, "wp": 1, "l": 0.15},
     "switch_in": {"wn": 2, "ln": 0.15, "wp": 2, "lp": 0.35},
     "switch_out": {"wn": 2, "ln": 0.15, "wp": 4, "lp": 0.35},
-    "reference": {"w": 4, "l": 2},
     "filter": {"w": 0.35, "l": 250, "count": 8, "cap": 22.21, "caps": 2},
     "fast": {"w": 0.42, "l": 0.15},
-    "mirror": {"w": 4, "l": 2, "tail": 8, "load": 10, "cmtail": 8},
+    "mirror": {"w": 4, "l": 2, "tail": 8, "load": 10, "cmtail": 8},  # and the reference diode
     "clamp": {"w": 4, "l": 2},
     "pair": {"w": 5, "l": 2, "fingers": 40},
     "load": {"w": 2, "l": 16},
@@ -67,10 +66,10 @@ def via1(x, y):
     rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
-def wire(x, y0, y1, pin_low, pin_high):
+def wire(x, track, low, high):
     """A first-metal strap from a pin to a second-metal track, with its via."""
-    rect("met1", x - 0.13, min(pin_low, y0 - 0.16), x + 0.13, max(pin_high, y1 + 0.16))
-    via1(x, y0)
+    rect("met1", x - 0.13, min(low, track - 0.16), x + 0.13, max(high, track + 0.16))
+    via1(x, track)
 
 
 # transistor
@@ -131,7 +130,7 @@ def tap_strip(kind, x0, y0, x1, y1):
     cuts("licon", x0 + 0.14, y0 + 0.14, x1 - 0.14, y1 - 0.14, 0.17, 0.5)
 
 
-def ring(x0, y0, x1, y1, kind, body, body_tracks, straps=()):
+def ring(x0, y0, x1, y1, kind, body_tracks, straps=()):
     """Tap ring, tied on its left side to the body net's tracks."""
     width = RING
     sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
@@ -169,7 +168,7 @@ def group(x, y, kind, body, rows):
         yc += len(above) * TRACK_PITCH + 0.2
 
         def side(net):
-            return "below" if below.count(net) else "above"
+            return "below" if net in below else "above"
 
         xi, ends = inner, {}
         for item in islands:
@@ -177,14 +176,14 @@ def group(x, y, kind, body, rows):
                               item.get("lvt", False))
             xi += 1.5
             for net, px, low, high in pins:
-                wire(px, place[net], place[net], low, high)
+                wire(px, place[net], low, high)
                 ends[net] = max(ends.get(net, 0), px + 0.2)
         right = max(right, xi)
         for net, ty in place.items():
             tracks.append((net, ty, ends.get(net, inner), 0.3))
         if body in place:
             body_tracks.append(place[body])
-    ring(x, y, right + 0.5, yc + 0.8, kind, body, body_tracks, straps)
+    ring(x, y, right + 0.5, yc + 0.8, kind, body_tracks, straps)
     return yc + 0.8
 
 
@@ -195,7 +194,7 @@ def capacitor_row(x, y, units):
     placed, cx, previous = [], x, None
     for top_net, bottom, size in units:
         if previous is not None:
-            cx += 2.0 if bottom == previous else 3.0
+            cx += 1.2 if bottom == previous else 3.0
         placed.append((cx, top_net, bottom, size))
         cx += size
         previous = bottom
@@ -219,6 +218,7 @@ def capacitor_row(x, y, units):
         middle = ux + size / 2
         rect("met4", middle - 1.0, y + size - 0.5, middle + 1.0, ys)
     top_net = placed[0][1]
+    assert all(unit[1] == top_net for unit in placed), "one top-plate net a row"
     pad = x - 3.5
     rect("met4", pad - 0.7, ys - 0.4, placed[-1][0] + placed[-1][3] / 2 + 1.0, ys + 0.4)
     rect("met3", pad - 0.7, ys - 0.7, pad + 0.7, ys + 0.7)
@@ -278,16 +278,16 @@ def resistor_bank(x, y, resistors, chains):
                 via1(px, yc)
                 tracks.append((net, yc, px + 0.2, 0.3))
             else:
-                wire(px, riser, riser, yc - 0.175, yc + 0.175)
+                wire(px, riser, yc - 0.175, yc + 0.175)
                 tracks.append((net, riser, px + 0.2, 0.3))
                 riser += TRACK_PITCH
     return left - 0.2, y - 0.2, right + 0.2, top_edge + 0.2, riser
 
 
 def tap_ring_around(x0, y0, x1, y1):
-    """A VSS tap ring at 1 um from a box, with its own track."""
+    """A VSS tap ring about 1 um outside a box, with its own track."""
     rx0, ry0 = x0 - 1.4, y0 - 1.4
-    ring(rx0, ry0, x1 + 1.4, y1 + 1.4, "n", "VSS", [ry0 + 0.2])
+    ring(rx0, ry0, x1 + 1.4, y1 + 1.4, "n", [ry0 + 0.2])
     tracks.append(("VSS", ry0 + 0.2, rx0 + 0.5, 0.3))
 
 
@@ -337,6 +337,7 @@ def draw():
 
     # second stage, interleaved ABBA
     second = SIZES["second"]
+    assert second["fingers"] % 4 == 0, "the second stage is drawn in groups of four fingers a side"
     order = ("P", "N", "N", "P") * (second["fingers"] // 4)
     columns, gates = pairs(order, {"P": "outp", "N": "outn"}, {"P": "stage1p", "N": "stage1n"}, "VSS")
     y = group(x, y, "n", "VSS", [([{"w": second["w"], "l": second["l"], "columns": columns, "gates": gates}],
@@ -356,6 +357,7 @@ def draw():
 
     # current mirrors, interleaved and mirrored about the centre, reference diode at the end
     mirror = SIZES["mirror"]
+    assert all(mirror[key] % 2 == 0 for key in ("tail", "load", "cmtail")), "mirror units come in pairs"
     pairs_of = {"T": mirror["tail"] // 2, "P": mirror["load"] // 2, "N": mirror["load"] // 2, "C": mirror["cmtail"] // 2}
     left = []
     for turn in range(max(pairs_of.values()) // 2):
@@ -372,12 +374,14 @@ def draw():
 
     # common-mode amplifier pair, ABBA
     cmfb = SIZES["cmfb_pair"]
+    assert cmfb["fingers"] == 2, "each CMFB device is drawn as one pair of fingers"
     columns, gates = pairs(("A", "B", "B", "A"), {"A": "cmfb", "B": "cmref"}, {"A": "cmsense", "B": "VCM"}, "cmtail")
     y = group(x, y, "p", "cmtail", [([{"w": cmfb["w"], "l": cmfb["l"], "columns": columns, "gates": gates, "lvt": True}],
                                      ["cmtail", "cmsense", "VCM"], ["cmfb", "cmref"])]) + 2.0
 
     # input pair, common centroid in four rows with a dummy at each end
     pair = SIZES["pair"]
+    assert pair["fingers"] % 8 == 0, "the pair is drawn as four rows of two-finger units"
     rows = []
     per_row = pair["fingers"] // 4
     for r in range(4):
