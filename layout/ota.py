@@ -29,7 +29,7 @@ LAYERS = {
     "polyres": (66, 13), "met1_label": (68, 5),
 }
 
-SPINES = ["VDD", "VSS", "IB", "ibf", "VCM", "CH", "CHB", "RSTI", "resetb", "SP", "SN", "OP", "ON", "straight", "crossed",
+SPINES = ["VDD", "VSS", "IB", "ibf", "VCM", "CH", "CHB", "RSTI", "resetb", "reset", "SP", "SN", "OP", "ON", "straight", "crossed",
           "inp", "inn", "tail", "stage1p", "stage1n", "outp", "outn", "cmtail", "cmfb", "cmref", "cmsense",
           "zerop", "zeron"]
 PORTS = ["VDD", "VSS", "VCM", "IB", "SP", "SN", "OP", "ON", "CH", "CHB", "RSTI"]
@@ -393,23 +393,23 @@ def draw():
 
     # choppers, their drivers and the filter bypass, beside the pair
     inverter, switch_in, switch_out, fast = SIZES["inverter"], SIZES["switch_in"], SIZES["switch_out"], SIZES["fast"]
-    gate_nets = ["straight", "crossed", "CH", "CHB", "RSTI", "resetb"]
+    gate_nets = ["straight", "crossed", "CH", "CHB", "RSTI", "resetb", "reset"]
     signal_nets = ["inp", "inn", "SP", "SN", "outp", "outn", "OP", "ON", "IB", "ibf"]
     pmos = [{"w": switch_in["wp"], "l": switch_in["lp"], "lvt": True, "columns": ["inp", "SP", "inn"], "gates": ["crossed", "straight"]},
             {"w": switch_in["wp"], "l": switch_in["lp"], "lvt": True, "columns": ["inp", "SN", "inn"], "gates": ["straight", "crossed"]},
             {"w": switch_out["wp"], "l": switch_out["lp"], "lvt": True, "columns": ["outp", "OP", "outn"], "gates": ["crossed", "straight"]},
             {"w": switch_out["wp"], "l": switch_out["lp"], "lvt": True, "columns": ["outp", "ON", "outn"], "gates": ["straight", "crossed"]},
             {"w": inverter["wp"], "l": inverter["l"], "columns": ["straight", "VDD", "crossed"], "gates": ["CH", "CHB"]},
-            {"w": inverter["wp"], "l": inverter["l"], "columns": ["VDD", "resetb"], "gates": ["RSTI"]},
-            {"w": fast["w"], "l": fast["l"], "columns": ["IB", "ibf"], "gates": ["resetb"]}]
-    y = group(x, y, "p", "VDD", [(pmos, ["VDD"] + gate_nets, signal_nets)]) + 2.0
+            {"w": inverter["wp"], "l": inverter["l"], "columns": ["resetb", "VDD", "reset"], "gates": ["RSTI", "resetb"]}]
+    y = group(x, y, "p", "VDD", [(pmos, ["VDD"] + gate_nets, signal_nets[:8])]) + 2.0
     nmos = [{"w": switch_in["wn"], "l": switch_in["ln"], "lvt": True, "columns": ["inp", "SP", "inn"], "gates": ["straight", "crossed"]},
             {"w": switch_in["wn"], "l": switch_in["ln"], "lvt": True, "columns": ["inp", "SN", "inn"], "gates": ["crossed", "straight"]},
             {"w": switch_out["wn"], "l": switch_out["ln"], "lvt": True, "columns": ["outp", "OP", "outn"], "gates": ["straight", "crossed"]},
             {"w": switch_out["wn"], "l": switch_out["ln"], "lvt": True, "columns": ["outp", "ON", "outn"], "gates": ["crossed", "straight"]},
             {"w": inverter["wn"], "l": inverter["l"], "columns": ["straight", "VSS", "crossed"], "gates": ["CH", "CHB"]},
-            {"w": inverter["wn"], "l": inverter["l"], "columns": ["VSS", "resetb"], "gates": ["RSTI"]}]
-    group(x, y, "n", "VSS", [(nmos, ["VSS"] + gate_nets, signal_nets[:8])])
+            {"w": inverter["wn"], "l": inverter["l"], "columns": ["resetb", "VSS", "reset"], "gates": ["RSTI", "resetb"]},
+            {"w": fast["w"], "l": fast["l"], "columns": ["IB", "ibf"], "gates": ["reset"]}]
+    group(x, y, "n", "VSS", [(nmos, ["VSS"] + gate_nets, signal_nets)])
 
     # spines joining the tracks of each net
     for net in SPINES:
