@@ -325,9 +325,10 @@ def draw():
     tap_ring_around(*bank[:4])
     y = bank[4] + 2.5
 
-    # capacitors, seven Miller units or eight bypass units a row
-    rows = chunks([("zerop", "outp", miller["cap"])] * miller["count"], 7)
-    rows += chunks([("zeron", "outn", miller["cap"])] * miller["count"], 7)
+    # capacitors, seven Miller units or eight bypass units a row, the two sides' rows alternating
+    plus = chunks([("zerop", "outp", miller["cap"])] * miller["count"], 7)
+    minus = chunks([("zeron", "outn", miller["cap"])] * miller["count"], 7)
+    rows = [row for both in zip(plus, minus) for row in both]
     rows += chunks([("cmsense", "outp", sense["cap"])] * sense["bypass"], 8)
     rows += chunks([("cmsense", "outn", sense["cap"])] * sense["bypass"], 8)
     rows += chunks([("ibf", "VDD", gate_filter["cap"])] * gate_filter["caps"], 8)
