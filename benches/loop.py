@@ -20,6 +20,8 @@ RESET_FRAMES = 2
 DECISIONS = 48
 AC_FREQUENCY = 1e3
 SPAN_BASELINES = (4.5e-12, 4.75e-12, 5.0e-12, 5.25e-12, 5.5e-12)
+OVERLOAD_BASELINE = 5.5e-12
+OVERLOAD_DECISIONS = 16
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -218,6 +220,77 @@ def convert(folder, vdd, dc, release, leak):
     print("bitstream: " + "".join(str(bit) for bit in bits[:DECISIONS]))
 
 
+def overload(folder, vdd, dc, release):
+    """Code 0 on a 5.5 pF baseline saturates the loop; the searched code is then set, and the
+    density is taken over the 48 decisions that follow."""
+    search, transient = write_decks(folder, dc, release, baseline=OVERLOAD_BASELINE)
+    converting = converting_start(release)
+    # the code moves in clock 8, where EXT is low and the plates of set and cleared bits are both at 0 V
+    switch = converting + (OVERLOAD_DECISIONS * FRAME + 8.5) * TCLK
+    stop = converting + (OVERLOAD_DECISIONS + DECISIONS + 1) * FRAME * TCLK + 2 * TCLK
+
+    with open(folder / "search.log", "w") as log:
+        spice = Ngspice(folder, log)
+        spice.run(f"source {search}")
+        drawn = fingerprint(spice)
+        _, _, _, code, residual = search_trim(spice, vdd)
+        spice.close()
+
+    with open(folder / "transient.log", "w") as log:
+        spice = Ngspice(folder, log)
+        spice.run(f"source {transient}")
+        if fingerprint(spice) != drawn:
+            raise RuntimeError("the transient session drew another mismatch sample than the search")
+        spice.run("save v(fb) v(valid) v(vcm) v(xdut.sp) v(xdut.sn) "
+                  + " ".join(f"v(c{bit})" for bit in range(16)))
+        spice.run(f"stop when time > {switch:.6e}")
+        spice.run(f"tran 20n {stop:.6e}")
+        paused = spice.value("time[length(time)-1]")
+        if not switch <= paused < switch + TCLK / 4:
+            raise RuntimeError(f"the transient paused at {paused:.6e} s, not at the code change {switch:.6e} s")
+        for bit in range(measure.TRIM_BITS):
+            spice.run(f"alter v_t{bit} dc={vdd if code >> bit & 1 else 0}")
+        spice.run("delete all")
+        spice.run("resume")
+        end = stop - TCLK
+        if spice.value("time[length(time)-1]") < stop - TCLK / 100:
+            raise RuntimeError("the transient did not run to its end after the code change")
+        spice.run(f"meas tran sp_end find v(xdut.sp) at={end:.6e}")
+        spice.run(f"meas tran sn_end find v(xdut.sn) at={end:.6e}")
+        spice.run(f"meas tran vcm_end find v(vcm) at={end:.6e}")
+        summing_cm = (spice.value("sp_end") + spice.value("sn_end")) / 2 - spice.value("vcm_end")
+        spice.run(f"meas tran sp_switch find v(xdut.sp) at={switch:.6e}")
+        spice.run(f"meas tran sn_switch find v(xdut.sn) at={switch:.6e}")
+        spice.run(f"meas tran vcm_switch find v(vcm) at={switch:.6e}")
+        overload_cm = (spice.value("sp_switch") + spice.value("sn_switch")) / 2 - spice.value("vcm_switch")
+        count = 0
+        for bit in range(16):
+            spice.run(f"meas tran count_bit{bit} find v(c{bit}) at={end:.6e}")
+            count |= (spice.value(f"count_bit{bit}") > vdd / 2) << bit
+        spice.run(f"wrdata {folder / 'decisions.txt'} v(fb) v(valid)")
+        spice.close()
+
+    times, (feedback, valid) = measure.read_columns(folder / "decisions.txt", 2)
+    timed = measure.timed_decisions(times, feedback, valid, vdd)
+    bits = [bit for _, bit in timed]
+    if sum(bits) != count:
+        raise RuntimeError(f"sequencer counted {count} ones, the feedback waveform shows {sum(bits)}")
+    before = [bit for time, bit in timed if time < switch]
+    after = measure.decisions_after(timed, switch)
+    if len(before) != OVERLOAD_DECISIONS:
+        raise RuntimeError(f"{len(before)} decisions before the code change, {OVERLOAD_DECISIONS} expected")
+
+    print(f"trim_code = {code}")
+    print(f"trim_residual_sch_pct = {100 * residual / measure.FULL_SCALE:.3f}")
+    print(f"overload_density = {measure.density(before, OVERLOAD_DECISIONS):.4f}")
+    print(f"overload_summing_cm_mv = {1e3 * overload_cm:.2f}")
+    print(f"recovered_density = {measure.density(after, DECISIONS):.4f}")
+    print(f"recovery_decisions = {measure.repeats(after, before[-1])}")
+    print(f"summing_cm_mv = {1e3 * summing_cm:.2f}")
+    print("bitstream before the code change: " + "".join(str(bit) for bit in before))
+    print("bitstream after the code change: " + "".join(str(bit) for bit in after[:DECISIONS]))
+
+
 def sense_reset(folder, vdd, release):
     """Sense node against VCM at the end of the integrator reset, from either rail."""
     released = converting_start(release)
@@ -264,6 +337,8 @@ def main():
                         help="trim search alone at baselines of 4.5 to 5.5 pF")
     parser.add_argument("--sense-reset", action="store_true",
                         help="start the sense node at each rail and stop after the reset")
+    parser.add_argument("--overload", action="store_true",
+                        help="code 0 on a 5.5 pF baseline, then the searched code and 48 decisions")
     arguments = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -272,6 +347,8 @@ def main():
         sense_reset(folder, vdd, arguments.release)
     elif arguments.trim_span:
         trim_span(folder, vdd)
+    elif arguments.overload:
+        overload(folder, vdd, arguments.dc, arguments.release)
     else:
         convert(folder, vdd, arguments.dc, arguments.release, arguments.leak)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

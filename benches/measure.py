@@ -85,8 +85,8 @@ def _value_at(times, values, when):
     raise MeasureError(f"no sample at {when}")
 
 
-def decisions(times, feedback, valid, vdd):
-    """Feedback bits taken at the middle of each valid pulse."""
+def timed_decisions(times, feedback, valid, vdd):
+    """(time, bit) of each decision: the feedback at the middle of each valid pulse."""
     vdd = _finite(vdd, "vdd")
     if vdd <= 0:
         raise MeasureError(f"vdd is not positive: {vdd}")
@@ -95,16 +95,28 @@ def decisions(times, feedback, valid, vdd):
     level = vdd / 2
     rises = _crossings(times, valid, level, rising=True)
     falls = _crossings(times, valid, level, rising=False)
-    bits = []
+    found = []
     for rise in rises:
         fall = next((when for when in falls if when > rise), None)
         if fall is None:
             break
-        sample = _value_at(times, feedback, (rise + fall) / 2)
+        middle = (rise + fall) / 2
+        sample = _value_at(times, feedback, middle)
         if abs(sample - level) < 0.25 * vdd:
-            raise MeasureError(f"feedback at {sample:.3f} V is no logic level at {(rise + fall) / 2:.4e} s")
-        bits.append(1 if sample > level else 0)
-    return bits
+            raise MeasureError(f"feedback at {sample:.3f} V is no logic level at {middle:.4e} s")
+        found.append((middle, 1 if sample > level else 0))
+    return found
+
+
+def decisions(times, feedback, valid, vdd):
+    """Feedback bits taken at the middle of each valid pulse."""
+    return [bit for _, bit in timed_decisions(times, feedback, valid, vdd)]
+
+
+def decisions_after(timed, when):
+    """Bits of the decisions that come after `when`."""
+    when = _finite(when, "time")
+    return [bit for time, bit in timed if time > when]
 
 
 def density(bits, count):
@@ -117,3 +129,19 @@ def density(bits, count):
         if bit not in (0, 1):
             raise MeasureError(f"decision {bit!r} is not a bit")
     return sum(bits[:count]) / count
+
+
+def repeats(bits, value):
+    """How many decisions at the start of `bits` equal `value`."""
+    if value not in (0, 1):
+        raise MeasureError(f"decision {value!r} is not a bit")
+    if not bits:
+        raise MeasureError("no decisions")
+    count = 0
+    for bit in bits:
+        if bit not in (0, 1):
+            raise MeasureError(f"decision {bit!r} is not a bit")
+        if bit != value:
+            return count
+        count += 1
+    raise MeasureError(f"all {count} decisions equal {value}, so the run never left it")

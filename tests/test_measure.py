@@ -135,3 +135,47 @@ def test_read_columns_refuses_garbled_files(tmp_path, text):
 def test_read_columns_refuses_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         measure.read_columns(tmp_path / "absent.txt", 2)
+
+
+def test_timed_decisions_give_the_middle_of_each_valid_pulse():
+    bits = [1, 0, 0, 1]
+    timed = measure.timed_decisions(*waveform(bits), VDD)
+    assert [bit for _, bit in timed] == bits
+    for frame, (time, _) in enumerate(timed):
+        assert time == pytest.approx((frame + 1) * 16 * TCLK + (TCLK + 2e-9) / 2, abs=1e-9)
+
+
+def test_decisions_after_a_time_keep_only_the_later_ones():
+    bits = [1] * 16 + [0, 1] * 24
+    timed = measure.timed_decisions(*waveform(bits), VDD)
+    switch = (16 * 16 + 8.5) * TCLK
+    assert measure.decisions_after(timed, switch) == [0, 1] * 24
+    assert measure.density(measure.decisions_after(timed, switch), 48) == pytest.approx(0.5)
+    assert measure.decisions_after(timed, 0.0) == bits
+    assert measure.decisions_after(timed, 1.0) == []
+
+
+def test_decisions_after_refuse_a_missing_time():
+    timed = measure.timed_decisions(*waveform([1, 0]), VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.decisions_after(timed, None)
+    with pytest.raises(measure.MeasureError):
+        measure.decisions_after(timed, float("nan"))
+
+
+@pytest.mark.parametrize("value", [1, 0])
+def test_repeats_count_the_leading_run_of_either_level(value):
+    other = 1 - value
+    assert measure.repeats([value] * 12 + [other, value] * 18, value) == 12
+    assert measure.repeats([other] + [value] * 5, value) == 0
+
+
+def test_repeats_refuse_a_run_that_never_ends_or_garbled_decisions():
+    with pytest.raises(measure.MeasureError):
+        measure.repeats([1] * 48, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.repeats([], 1)
+    with pytest.raises(measure.MeasureError):
+        measure.repeats([1, 2, 0], 1)
+    with pytest.raises(measure.MeasureError):
+        measure.repeats([1, 0], None)
