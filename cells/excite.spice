@@ -5,6 +5,13 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends excite_inv
 
+.subckt excite_nand2 VDD VSS A B Y
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna Y A mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends excite_nand2
+
 .subckt excite_nor VDD VSS A B Y
 xpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb Y B mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,27 +38,36 @@ xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends excite_tg
 
-* minimum switch, so the keeper injects little charge into the summing node
-.subckt excite_tg_small VDD VSS A B ON OFF
-xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends excite_tg_small
-
 .subckt excite VDD VSS VREF VCM SNS EXS EXR EXT SP SN P1 P2 PLATE FB RSTI
 
 * input buffers
 xi_p1a VDD VSS P1 p1_b excite_inv
-xi_p1b VDD VSS p1_b p1_on excite_inv
+xi_p1b VDD VSS p1_b p1_req excite_inv
 xi_p2a VDD VSS P2 p2_b excite_inv
-xi_p2b VDD VSS p2_b p2_on excite_inv
+xi_p2b VDD VSS p2_b p2_req excite_inv
 xi_pla VDD VSS PLATE plate_b excite_inv
 xi_plb VDD VSS plate_b plate_on excite_inv
 xi_fba VDD VSS FB fb_b excite_inv
 xi_fbb VDD VSS fb_b fb_on excite_inv
 xi_rsa VDD VSS RSTI rsti_b excite_inv
 xi_rsb VDD VSS rsti_b rsti_on excite_inv
+
+* SNS is tied to VCM whenever no transfer is requested, so each sample it takes when a
+* transfer opens is dumped instead of carried to the other summing node. Break-before-make:
+* the tie closes only after both transfer nfet gates are low, and a transfer closes only
+* after the tie nfet gate is low. Each side waits for the other's request to drop, never
+* for its switch, so the pair cannot lock.
+xi_gap VDD VSS p1_req p2_req gap excite_nor
+xi_wantb VDD VSS gap rsti_on tie_want_b excite_nor
+xi_want VDD VSS tie_want_b tie_want excite_inv
 xi_float VDD VSS p1_on p2_on float excite_nor
-xi_floatb VDD VSS float float_b excite_inv
+xi_tieb VDD VSS tie_want float tie_b excite_nand2
+xi_tie VDD VSS tie_b tie_on excite_inv
+xi_clear VDD VSS tie_on tie_clear excite_inv
+xi_p1onb VDD VSS p1_req tie_clear p1_off excite_nand2
+xi_p1on VDD VSS p1_off p1_on excite_inv
+xi_p2onb VDD VSS p2_req tie_clear p2_off excite_nand2
+xi_p2on VDD VSS p2_off p2_on excite_inv
 
 * plate drivers
 xd_exs VREF VSS plate_b EXS excite_driver
@@ -68,21 +84,11 @@ xc_hr2 SNS ref_plate sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xc_o SNS co_plate sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * transfer switches
-xs_sp VDD VSS SNS SP p2_on p2_b excite_tg $ 13 pF sense node settles in tens of ns
-xs_sn VDD VSS SNS SN p1_on p1_b excite_tg
+xs_sp VDD VSS SNS SP p2_on p2_off excite_tg $ 13 pF sense node settles in tens of ns
+xs_sn VDD VSS SNS SN p1_on p1_off excite_tg
 
-* sense node held at VCM through the integrator reset, so no leaked charge survives into the first frame
-xs_rst VDD VSS SNS VCM rsti_on rsti_b excite_tg
-
-* common-mode keepers, on the summing nodes only while SNS floats
-* 1 pF against about 26 pF of summing-node common-mode capacitance and two refreshes a
-* frame settle a leak in about 0.2 ms; the differential charge they move is the chopped offset
-xk_sp VDD VSS SP keep_p float float_b excite_tg_small
-xk_spr VDD VSS keep_p VCM float_b float excite_tg_small
-xk_sn VDD VSS SN keep_n float float_b excite_tg_small
-xk_snr VDD VSS keep_n VCM float_b float excite_tg_small
-xc_keep_p keep_p VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc_keep_n keep_n VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* sense-node tie, also held through the integrator reset, so no leaked charge survives into the first frame
+xs_tie VDD VSS SNS VCM tie_on tie_b excite_tg
 
 * wire estimate
 cw_sns SNS VSS 40f

@@ -3,36 +3,60 @@ xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about equal edges
 .ends ota_inv
 
-.subckt ota_switch VDD VSS A B ON OFF WN=2 WP=2
-xmn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w={WN} l=0.15 ad={0.29*WN} as={0.29*WN} pd={2*(WN+0.29)} ps={2*(WN+0.29)} $ lvt to conduct at 0.75 V from 1.62 V
-xmp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w={WP} l=0.35 ad={0.29*WP} as={0.29*WP} pd={2*(WP+0.29)} ps={2*(WP+0.29)} $ shortest lvt pfet
-.ends ota_switch
+* fixed sizes, because netgen reads a parameterised subcircuit at its defaults
+.subckt ota_switch_in VDD VSS A B ON OFF
+xmn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to keep injection down, lvt to conduct at 0.75 V from 1.62 V
+xmp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest lvt pfet
+.ends ota_switch_in
 
-.subckt ota VDD VSS VCM IB SP SN OP ON CH CHB
+.subckt ota_switch_out VDD VSS A B ON OFF
+xmn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider pfet for the upper output range
+.ends ota_switch_out
 
-* chop control
+.subckt ota VDD VSS VCM IB SP SN OP ON CH CHB RSTI
+
+* chop and reset control
 xinvch VDD VSS CH straight ota_inv
 xinvchb VDD VSS CHB crossed ota_inv
+xinvrst VDD VSS RSTI resetb ota_inv
+xinvrstb VDD VSS resetb reset ota_inv
 
 * input chopper
-xin1 VDD VSS SP inp straight crossed ota_switch WN=2 WP=2 $ small to keep injection down
-xin2 VDD VSS SN inn straight crossed ota_switch WN=2 WP=2
-xin3 VDD VSS SP inn crossed straight ota_switch WN=2 WP=2
-xin4 VDD VSS SN inp crossed straight ota_switch WN=2 WP=2
+xin1 VDD VSS SP inp straight crossed ota_switch_in
+xin2 VDD VSS SN inn straight crossed ota_switch_in
+xin3 VDD VSS SP inn crossed straight ota_switch_in
+xin4 VDD VSS SN inp crossed straight ota_switch_in
 
 * bias reference and mirrors
 xmref IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode, 1 uA from the bias block
-xmtail tail IB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 8 uA
-xmloadp outp IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten units, 10 uA
-xmloadn outn IB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten units, 10 uA
-xmcmtail cmtail IB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four units, 4 uA
+
+* The mirror gates sit behind a 2 Mohm, 4 pF filter (about 20 kHz), so the noise of the bias
+* block and of the reference diode stays out of the tail, the loads and the CMFB tail. The
+* filter would take about 60 us to settle after power-up, so it is shorted while RSTI is asserted.
+xrf0 IB ibf0 VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ 8 x 250 kohm
+xrf1 ibf0 ibf1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrf2 ibf1 ibf2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrf3 ibf2 ibf3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrf4 ibf3 ibf4 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrf5 ibf4 ibf5 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrf6 ibf5 ibf6 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrf7 ibf6 ibf VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xcf0 ibf VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 2 x 1 pF, about as much again in the mirror gates
+xcf1 ibf VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xmfast IB reset ibf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet, because IB sits 1.1 V below VDD; minimum, little charge left on ibf at release
+
+xmtail tail ibf VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 8 uA
+xmloadp outp ibf VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten units, 10 uA
+xmloadn outn ibf VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten units, 10 uA
+xmcmtail cmtail ibf VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 8 uA, for the gm of the CMFB pair
 
 * Without these two devices, both outputs at VDD is a second stable state. The inputs follow
 * the outputs through the reset switches, the pair and the loads turn off, and nothing lifts
 * the first stage. They stay off while the tail source is saturated and carry the tail current
 * into the first stage once the input common mode leaves the range of the pair.
-xmclampp stage1p IB tail VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
-xmclampn stage1n IB tail VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+xmclampp stage1p ibf tail VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+xmclampn stage1n ibf tail VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
 
 * input pair
 xm1p0 stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 200/2 a side for offset and headroom at 0.75 V
@@ -63,15 +87,29 @@ xm5p outp stage1p VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=3 nf=12 ad=8.7 as=10.15
 xm5n outn stage1n VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=3 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * miller compensation
-xrzp stage1p zerop VSS sky130_fd_pr__res_high_po w=0.69 l=10 $ 5.2 kohm, a little above 1/gm of xm5
-xccp0 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 7 x 1.5 pF, unity-feedback ugf near 1 MHz
+xrzp stage1p zerop VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 5.2 kohm, a little above 1/gm of xm5
+xccp0 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 21 x 1.5 pF, the closed-loop noise bandwidth goes as 1/CC
 xccp1 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccp2 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccp3 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccp4 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccp5 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccp6 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xrzn stage1n zeron VSS sky130_fd_pr__res_high_po w=0.69 l=10
+xccp7 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp8 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp9 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp10 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp11 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp12 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp13 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp14 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp15 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp16 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp17 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp18 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp19 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp20 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xrzn stage1n zeron VSS sky130_fd_pr__res_high_po w=0.69 l=20
 xccn0 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccn1 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccn2 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
@@ -79,6 +117,20 @@ xccn3 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccn4 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccn5 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccn6 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn7 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn8 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn9 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn10 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn11 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn12 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn13 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn14 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn15 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn16 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn17 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn18 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn19 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn20 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * common-mode sense
 xrsp0 outp sensep1 VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ 16 x 250 kohm, light load on the second stage
@@ -114,27 +166,39 @@ xrsn13 sensen13 sensen14 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrsn14 sensen14 sensen15 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrsn15 sensen15 cmsense VSS sky130_fd_pr__res_high_po w=0.35 l=250
 
-* Each sense resistor is bypassed by 2 pF, far above the parasitics of cmsense. A smaller
-* bypass leaves a slow pole-zero pair in the common-mode loop, which the unequal summing-node
-* loads turn into a differential settling tail.
+* Each sense resistor is bypassed by 8 pF, which puts its kT/C on the output common mode below
+* 20 uV with a 5 kHz corner. Below 2 pF the bypass left a slow pole-zero pair in the common-mode
+* loop, which the unequal summing-node loads turned into a differential settling tail.
 xcsp0 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcsp1 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp2 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp3 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp4 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp5 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp6 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp7 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcsn0 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcsn1 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn2 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn3 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn4 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn5 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn6 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn7 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * common-mode amplifier
 xm70 cmfb cmsense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt for headroom at 0.75 V
 xm71 cmfb cmsense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm80 cmref VCM cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm81 cmref VCM cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm9 cmfb cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one load unit, copied twice into each side
-xm10 cmref cmref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balances xm9
+xm9 cmfb cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two load units, copied once into each side
+xm10 cmref cmref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances xm9
 
 * output chopper
-xout1 VDD VSS outp OP straight crossed ota_switch WN=2 WP=4 $ wider pfet for the upper output range
-xout2 VDD VSS outn ON straight crossed ota_switch WN=2 WP=4
-xout3 VDD VSS outn OP crossed straight ota_switch WN=2 WP=4
-xout4 VDD VSS outp ON crossed straight ota_switch WN=2 WP=4
+xout1 VDD VSS outp OP straight crossed ota_switch_out
+xout2 VDD VSS outn ON straight crossed ota_switch_out
+xout3 VDD VSS outn OP crossed straight ota_switch_out
+xout4 VDD VSS outp ON crossed straight ota_switch_out
 
 * wire estimates
 cwinp inp VSS 5f $ wire estimate
