@@ -73,3 +73,108 @@ Second review
      - high
      - A switch in the excitation block ties SNS to VCM while RSTI is asserted. The sequencer asserts RSTI for as long as rst_n is low and for two frames after.
      - ``reset_sense`` (SNS against VCM at the end of reset, from either rail)
+
+Review of the first working circuit
+-----------------------------------
+
+One reviewer read the specification, the plan and the circuit as built, worked cases by hand and ran a few single-corner benches on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 7
+     - SNS samples the single-ended voltage of the summing node it sits on, common mode included, and carried it to the other summing node, so each sample counted twice. ``.noise`` gave 58 uV at tt and 71 uV at ff_hot, about 76 dB of SNDR.
+     - high
+     - SNS is tied to VCM between transfers, the OTA's mirror gates are filtered, the CMFB runs at 8 uA, the Miller capacitors are 31.5 pF a side, and the summing nodes are anchored to VCM by 34 pF (reviewed below).
+     - ``ota_noise`` (sense_noise row at every corner), the noise budget, *model* (sndr)
+   * - 8
+     - The density rows hold 0.04 of density, 36 fF of input or 12% of the span, so they no longer catch a gain error of a few percent.
+     - medium
+     - Stated beside the results. The model's agreement row and the transfer curve carry the accuracy.
+     - *model* (density_agreement)
+   * - 9
+     - netgen read the parameterised switch of the OTA at its default pfet width, so a layout drawn as simulated would fail LVS.
+     - medium
+     - The switches are the fixed subcircuits ``ota_switch_in`` and ``ota_switch_out``.
+     - LVS of the OTA core in ``signoff/ota.toml``
+   * - 10
+     - The trim pass pfets had their n-well on VDD and their diffusion at VREF, so VREF fed VDD through the wells (40 uA at VDD = 0.8 V, 0.5 mA at VDD = 0).
+     - medium
+     - The pass pfets sit in the VREF domain.
+     - ``vref_sequence`` (VREF current while VDD steps down)
+   * - 11
+     - ota_ac ran the OTA at an ideal 1 uA at every corner, while the bias block gives 0.785 uA at ss_cold and 1.33 uA at ff_hot.
+     - low
+     - The OTA benches are fed by the bias block.
+     - ``ota_ac``, ``ota_noise`` and ``ota_start`` at every corner
+   * - 12
+     - Trim code 0 on a 5.5 pF baseline saturates the loop at density 1. Recovery once the code is right had not been tried.
+     - medium
+     - A case that starts overloaded and then sets the searched code.
+     - ``overload`` (density over the next 48 decisions)
+
+Review of the sense-node tie
+----------------------------
+
+A fresh reviewer read only the specification and the changed plan (SNS tied to VCM whenever no transfer is requested, with break-before-make in the excitation block, and an RC filter on the OTA's mirror gates). It ran its own operating-point and charge-model decks. It found no fault in the break-before-make logic (request edges, RSTI asserted during a transfer, the first transfer after reset), the tie's headroom at ss_cold, its charge injection, the charge dumped into VCM, or the density, which stayed 24 of 48 in 297 runs of a charge model with and without the tie.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A sample taken when a transfer opens shifts the summing-node common mode, and the next transfer turns part of it into differential charge. It weighs 0.633 of the signal gain, not 0.5. Four kT C_SNS samples are taken a frame, two of them inside the ``.noise`` figure.
+     - medium
+     - The budget takes the weights from a charge model of the tie scheme (``benches/noise_budget.py``), 0.559 with the anchors, and counts the tie's two samples apart from the sense-node figure.
+     - ``tests/test_noise_budget.py``, the noise budget, *model* (sndr)
+   * - 14
+     - The CMFB sense network put kT/(4 pF) on the output common mode with a 20 kHz corner. SNS takes its two samples of a frame seven clocks apart, so this noise is differenced, not cancelled, and a cut at 30 kHz left part of it out.
+     - medium
+     - The sense resistors are bypassed by 8 pF a side. ``ota_noise`` weights the spectrum by 2 sin^2(pi f 7 Tclk) from 1 Hz instead of cutting it at 30 kHz.
+     - ``ota_noise`` (sense_noise row)
+   * - 15
+     - A filter on the mirror gates with a time constant of tens of microseconds leaves the OTA unbiased through the reset and the first decisions.
+     - high
+     - The filter is shorted while RSTI is asserted, by an nfet (see 16).
+     - ``ota_start`` (OTA current within 1% before the reset ends, every corner)
+
+Review of the summing-node anchors
+----------------------------------
+
+A second fresh reviewer read only the specification and the plan with the tie, anchor capacitors of 15 pF from each summing node to VCM, and the quieter OTA. It ran operating-point decks, a charge model and an ideal first-order loop. It found no fault in the headroom (the common-mode rise per transfer is at most 9.2 mV, and code 0 on a 5.5 pF baseline rails the outputs after 15 to 27 frames as before), the density (24 of 48 for every start state it tried), the keepers' job, which the tie now does, the CMFB sense network with the 8 pF bypass, or the VCM loading, which is linear in the plate charge. The anchors were raised to 34 pF afterwards, which moves the same terms further in the same direction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The minimum pfet meant to short the mirror-gate filter in reset has its source at the gates, 1.1 V below VDD, and measures about 1 Gohm at ss_cold. The gates still settle with 8 us and reach 1% of the final current only about 57 us after the bias starts.
+     - medium
+     - An nfet gated by RSTI. Without the fix, ``ota_start`` measured the OTA current still 1.7% low when the reset ended at ss_cold.
+     - ``ota_start`` at every corner
+   * - 17
+     - The budget had no term for VCM, which the anchors now pass to the openings with a weight of 0.19 above the CMFB bandwidth, and none for the keepers' kT/C (about 0.9 aF).
+     - medium
+     - The keepers are removed, because the tie pulls the summing-node common mode to VCM at every transfer. VCM must be a quiet reference: less than 6 uV rms of sampled noise at 85 C keeps its term under 1 aF, which is stated as an operating condition.
+     - ``loop_leak`` (summing-node common mode with 1 nA drawn from each node), the operating conditions in the README
+   * - 18
+     - The slower differential loop leaves 1.4% of the step at the opening of a transfer at ss (the plan asked for 1e-4), and the charge model's weights assume full settling.
+     - low
+     - The residual is linear in the plate charge, so it scales the sensor and reference charge alike. ``transfer`` prints it, and the model takes it.
+     - ``transfer`` (transfer_settle_pct), *model*
