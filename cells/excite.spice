@@ -19,18 +19,20 @@ xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends excite_nor
 
-* plate driver on the reference rail: the pfet stays off with its gate at VDD above VREF
+* level shifter onto VREF, so that the drivers see full-swing gates and none conducts through
+* while VDD is below VREF; the latch holds its state once VDD is gone
+.subckt excite_shift VREF VSS IN INB Q QB
+xna QB IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb Q INB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa QB Q VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the nfets flip it at 1.62 V
+xpb Q QB VREF VREF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends excite_shift
+
+* plate driver on the reference rail
 .subckt excite_driver VREF VSS A Y
 xp Y A VREF VREF sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 pF off-chip plate in a few ns
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends excite_driver
-
-.subckt excite_nand VREF VSS A B Y
-xpa Y A VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb Y B VREF VREF sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna Y A mid VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends excite_nand
 
 * mid-rail switches are lvt, because a plain pfet does not conduct at 0.75 V from 1.62 V at ss_cold
 .subckt excite_tg VDD VSS A B ON OFF
@@ -70,11 +72,15 @@ xi_p2onb VDD VSS p2_req tie_clear p2_off excite_nand2
 xi_p2on VDD VSS p2_off p2_on excite_inv
 
 * plate drivers
-xd_exs VREF VSS plate_b EXS excite_driver
-xd_exr VREF VSS plate_on EXR excite_driver
-xd_ext VREF VSS plate_on EXT excite_driver
-xd_co VREF VSS plate_b co_plate excite_driver
-xd_ref VREF VSS plate_on fb_on ref_plate excite_nand
+xi_refsel VDD VSS plate_on fb_on ref_sel excite_nand2
+xi_refselb VDD VSS ref_sel ref_sel_b excite_inv
+xl_plate VREF VSS plate_on plate_b plate_hi plate_hi_b excite_shift
+xl_ref VREF VSS ref_sel ref_sel_b ref_hi ref_hi_b excite_shift
+xd_exs VREF VSS plate_hi_b EXS excite_driver
+xd_exr VREF VSS plate_hi EXR excite_driver
+xd_ext VREF VSS plate_hi EXT excite_driver
+xd_co VREF VSS plate_hi_b co_plate excite_driver
+xd_ref VREF VSS ref_hi_b ref_plate excite_driver
 
 * offset and reference capacitors, four equal 12.1 um plates (300 fF typical)
 * a plate tracks CREF at every corner while the sensor on the bench does not
