@@ -105,7 +105,7 @@ def first_edge_after(time):
     return FIRST_EDGE + math.ceil((time - FIRST_EDGE) / TCLK) * TCLK
 
 
-def write_decks(folder, dc, release, leak=None, sense_start=None, baseline=5e-12):
+def write_decks(folder, dc, release, leak=None, sense_start=None, baseline=5e-12, rearm=1.0):
     """Two decks of one netlist: the trim search with the board holding the reset state,
     and the transient with the sequencer in d_cosim. Both add their logic after every
     device that draws mismatch, so the two sessions draw the same sample from one seed."""
@@ -132,7 +132,7 @@ def write_decks(folder, dc, release, leak=None, sense_start=None, baseline=5e-12
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells/integrator.spice'}",
         f".include {top}",
-        f".param cb={baseline} delta_c={dc} t_release={release}",
+        f".param cb={baseline} delta_c={dc} t_release={release} t_rearm={rearm}",
         f".include {ROOT / 'benches/loop.spice'}",
     ]
     if sense_start is not None:
@@ -220,14 +220,18 @@ def convert(folder, vdd, dc, release, leak):
     print("bitstream: " + "".join(str(bit) for bit in bits[:DECISIONS]))
 
 
-def overload(folder, vdd, dc, release):
-    """Code 0 on a 5.5 pF baseline saturates the loop; the searched code is then set, and the
-    density is taken over the 48 decisions that follow."""
-    search, transient = write_decks(folder, dc, release, baseline=OVERLOAD_BASELINE)
+def overload(folder, vdd, dc, release, reset=False):
+    """Code 0 on a 5.5 pF baseline saturates the loop; the searched code is then set, with a
+    one-clock rst_n pulse if `reset`, and the density is taken over the 48 decisions that follow."""
     converting = converting_start(release)
     # the code moves in clock 8, where EXT is low and the plates of set and cleared bits are both at 0 V
     switch = converting + (OVERLOAD_DECISIONS * FRAME + 8.5) * TCLK
     stop = converting + (OVERLOAD_DECISIONS + DECISIONS + 1) * FRAME * TCLK + 2 * TCLK
+    rearm = 1.0
+    if reset:
+        rearm = switch
+        stop += (RESET_FRAMES + 1) * FRAME * TCLK
+    search, transient = write_decks(folder, dc, release, baseline=OVERLOAD_BASELINE, rearm=rearm)
 
     with open(folder / "search.log", "w") as log:
         spice = Ngspice(folder, log)
@@ -272,11 +276,12 @@ def overload(folder, vdd, dc, release):
 
     times, (feedback, valid) = measure.read_columns(folder / "decisions.txt", 2)
     timed = measure.timed_decisions(times, feedback, valid, vdd)
-    bits = [bit for _, bit in timed]
-    if sum(bits) != count:
-        raise RuntimeError(f"sequencer counted {count} ones, the feedback waveform shows {sum(bits)}")
     before = [bit for time, bit in timed if time < switch]
     after = measure.decisions_after(timed, switch)
+    # a reset clears the sequencer's count too
+    counted = after if reset else [bit for _, bit in timed]
+    if sum(counted) != count:
+        raise RuntimeError(f"sequencer counted {count} ones, the feedback waveform shows {sum(counted)}")
     if len(before) != OVERLOAD_DECISIONS:
         raise RuntimeError(f"{len(before)} decisions before the code change, {OVERLOAD_DECISIONS} expected")
 
@@ -337,6 +342,8 @@ def main():
                         help="trim search alone at baselines of 4.5 to 5.5 pF")
     parser.add_argument("--sense-reset", action="store_true",
                         help="start the sense node at each rail and stop after the reset")
+    parser.add_argument("--reset-after", action="store_true",
+                        help="with --overload, pulse rst_n when the code changes")
     parser.add_argument("--overload", action="store_true",
                         help="code 0 on a 5.5 pF baseline, then the searched code and 48 decisions")
     arguments = parser.parse_args()
@@ -348,7 +355,7 @@ def main():
     elif arguments.trim_span:
         trim_span(folder, vdd)
     elif arguments.overload:
-        overload(folder, vdd, arguments.dc, arguments.release)
+        overload(folder, vdd, arguments.dc, arguments.release, reset=arguments.reset_after)
     else:
         convert(folder, vdd, arguments.dc, arguments.release, arguments.leak)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

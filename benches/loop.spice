@@ -1,5 +1,5 @@
 * whole-converter testbench: supplies, sensor, sequencer and the padchop top level
-* expects vdd, vref, vcm, cb, delta_c and t_release from the deck around it
+* expects vdd, vref, vcm, cb, delta_c, t_release and t_rearm from the deck around it
 
 .param tclk = {1/960k}
 .param edge = 2n
@@ -10,7 +10,9 @@
 * from a file included after this one, so that every device drawing mismatch comes first
 * and the search and the transient draw the same sample from the same seed
 v_clk clk_a 0 pulse(0 {vdd} 0.5u {edge} {edge} {tclk/2 - edge} {tclk})
-v_rst rst_a 0 pwl(0 0 {t_release} 0 {t_release + edge} {vdd})
+* t_rearm, when the run asks for it, pulls rst_n low again for one clock
+v_rst rst_a 0 pwl(0 0 {t_release} 0 {t_release + edge} {vdd} {t_rearm} {vdd} {t_rearm + edge} 0
++ {t_rearm + tclk} 0 {t_rearm + tclk + edge} {vdd})
 v_chop_en chop_en_a 0 dc {vdd}
 r_comp comp comp_a 100
 c_comp comp_a 0 5f

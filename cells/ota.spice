@@ -199,16 +199,4 @@ xout1 VDD VSS outp OP straight crossed ota_switch_out
 xout2 VDD VSS outn ON straight crossed ota_switch_out
 xout3 VDD VSS outn OP crossed straight ota_switch_out
 xout4 VDD VSS outp ON crossed straight ota_switch_out
-
-* wire estimates
-cwinp inp VSS 5f $ wire estimate
-cwinn inn VSS 5f $ wire estimate
-cwtail tail VSS 10f $ wire estimate
-cwstage1p stage1p VSS 5f $ wire estimate
-cwstage1n stage1n VSS 5f $ wire estimate
-cwoutp outp VSS 20f $ wire estimate
-cwoutn outn VSS 20f $ wire estimate
-cwcmsense cmsense VSS 5f $ wire estimate
-cwcmfb cmfb VSS 10f $ wire estimate
-
 .ends ota

@@ -1,38 +1,40 @@
 # padchop
 
-padchop is a chopped first-order charge-balancing capacitance-to-digital converter for a differential MEMS pressure sensor, delivered as transistor-level IP on SKY130. It converts a 0.3 pF span on a 5 pF sense capacitor into a one-bit stream at 60 kHz, whose density balances the sensor's capacitance change against an on-chip reference capacitor. The integrator OTA is chopped at 30 kHz, half the frame rate, so its offset and flicker noise leave the 10 Hz signal band while the integrating capacitors stay outside the choppers.
+padchop is a chopped first-order charge-balancing capacitance-to-digital converter for a differential MEMS pressure sensor, delivered as transistor-level IP on SKY130. It converts a 0.3 pF span on a 5 pF sense capacitor into a one-bit stream at 60 kHz, whose density balances the sensor's capacitance change against an on-chip reference capacitor. The integrator OTA is chopped at 30 kHz, half the frame rate, so its offset and flicker noise leave the 10 Hz signal band while the integrating capacitors stay outside the choppers. The sense node is tied to VCM between transfers and the summing nodes are anchored to VCM, so each noise sample that the sense node takes counts once and the OTA's common-mode noise barely reaches it.
 
 ```
- EXS --||-- CS = CB + dC (sensor)                         CINT 25 pF
- EXR --||-- CR (sensor)          P2                   +------||------+
- EXT --||-- CT (trim, 7 bit)  +--/-- SP --------------+  +--------+  |
- FB  --||-- CREF + CHR        |                       +--| CH1    |--+-- ON --+
- PLATE-||-- CO             SNS                           |  OTA   |           +--> comparator --> COMP
-            (all on SNS)      |                       +--| CH2    |--+-- OP --+    (preamplifier,
- RSTI: SNS to VCM             +--/-- SN --------------+  +--------+  |             StrongARM, SR latch)
- keepers: SP, SN to VCM          P1                   +------||------+
- while SNS floats                                          CINT 25 pF
+ EXS --||-- CS = CB + dC (sensor)                    CINT 25 pF
+ EXR --||-- CR (sensor)          P2              +------||------+
+ EXT --||-- CT (trim, 7 bit)  +--/-- SP ---------+  +--------+  |
+ FB  --||-- CREF + CHR        |       CK 34 pF --+--| CH1    |--+-- ON --+
+ PLATE-||-- CO             SNS--/-- VCM (tie)       |  OTA   |           +--> comparator --> COMP
+            (all on SNS)      |       CK 34 pF --+--| CH2    |--+-- OP --+    (preamplifier,
+                              +--/-- SN ---------+  +--------+  |             StrongARM, SR latch)
+                                 P1              +------||------+
+                                                     CINT 25 pF
 
  sequencer (rtl/sequencer.sv): CLK 960 kHz -> P1 P2 PLATE FB CHOP STROBE RSTI, COMP -> FB and count
- bias: constant-gm beta multiplier -> 1 uA to the OTA and 1 uA to the comparator
+ bias: constant-gm beta multiplier -> 1 uA to the OTA (RC-filtered inside it) and 1 uA to the comparator
 ```
 
 ## Operation
 
-A frame is 16 periods of the 960 kHz clock and makes one decision. The sense node SNS is connected to the summing node SP in clocks 2 to 7 and to SN in clocks 9 to 14. The plates move in clock 3 and return in clock 10, so each frame moves a differential charge of 2 VREF (CS + CO - CR - CT - FB (CREF + CHR)) into the integrator and no common-mode charge. CHOP swaps both choppers in clock 0, a whole clock away from either transfer, and the comparator is strobed in clock 15. FB takes the decision at the next clock 0.
+A frame is 16 periods of the 960 kHz clock and makes one decision. The sense node SNS is connected to the summing node SP in clocks 2 to 7 and to SN in clocks 9 to 14, and is tied to VCM in the other clocks. The plates move in clock 3 and return in clock 10, so each frame moves a differential charge of 2 VREF (CS + CO - CR - CT - FB (CREF + CHR)) into the integrator and no common-mode charge. CHOP swaps both choppers in clock 0, a whole clock away from either transfer, and the comparator is strobed in clock 15. FB takes the decision at the next clock 0.
 
 With the trim code that cancels the baseline, the mean of FB is (dC + CO) / (CREF + CHR). CO is 0.3 pF and CHR 0.6 pF, of the same 12.1 um plate as the 0.3 pF CREF, so a 0.15 pF input gives a density of 0.5 at the typical corner and the 0.3 pF span maps to 0.33 to 0.67.
 
-| Clock | P2 | P1 | PLATE | Event |
-|---|---|---|---|---|
-| 0 | 0 | 0 | A | CHOP toggles, FB takes the decision of clock 15 |
-| 1 | 0 | 0 | A | the OTA settles after the chop swap, keepers refresh |
-| 2 to 7 | 1 | 0 | A, then B from clock 3 | SNS on SP |
-| 8 | 0 | 0 | B | keepers refresh |
-| 9 to 14 | 0 | 1 | B, then A from clock 10 | SNS on SN |
-| 15 | 0 | 0 | A | STROBE |
+| Clock | P2 | P1 | Tie | PLATE | Event |
+|---|---|---|---|---|---|
+| 0 | 0 | 0 | 1 | A | CHOP toggles, FB takes the decision of clock 15 |
+| 1 | 0 | 0 | 1 | A | the OTA settles after the chop swap |
+| 2 to 7 | 1 | 0 | 0 | A, then B from clock 3 | SNS on SP |
+| 8 | 0 | 0 | 1 | B | SNS dumps its sample into VCM |
+| 9 to 14 | 0 | 1 | 0 | B, then A from clock 10 | SNS on SN |
+| 15 | 0 | 0 | 1 | A | STROBE |
 
-While rst_n is low and for two frames after its release, RSTI closes the CINT reset switches and ties SNS to VCM, and P1 and P2 stay open. chop_en low holds CHOP still for the unchopped reference mode.
+The excitation block makes the tie from the P1 and P2 requests with break-before-make, so the sequencer has no tie output. The tie closes only after both transfer switches have opened, and a transfer switch closes only after the tie has opened. The charge that SNS holds when a transfer opens (the common-mode share of the plate charge that was not integrated, and the noise sampled with it) goes into VCM instead of to the other summing node. The reference charge takes the same path as the sensor charge, so the density does not move.
+
+While rst_n is low and for two frames after its release, RSTI closes the CINT reset switches, ties SNS to VCM and shorts the OTA's bias filter, and P1 and P2 stay open. chop_en low holds CHOP still for the unchopped reference mode.
 
 ## Ports
 
@@ -49,17 +51,28 @@ While rst_n is low and for two frames after its release, RSTI closes the CINT re
 
 The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n, comp and chop_en in, and p1, p2, plate, fb, chop, strobe, rst_int, count (ones in the bitstream since reset) and valid (one clock at each decision) out.
 
+## Operating conditions
+
+- VCM must be a quiet reference. The tie samples it four times a frame and the anchors pass it to the summing nodes, so its sampled noise must stay below about 6 uV rms at 85 C for its in-band term to stay under 1 aF. The testbenches drive it through 100 ohm with 10 nF on the board.
+- VREF may be present while VDD is down. The plate drivers and the trim pass devices take their gates from latching level shifters on VREF, so VREF draws less than 1 uA with VDD anywhere from its corner value down to 0 V (`vref_sequence`).
+- VCM must not be present while VDD is down. The n-wells of the mid-rail transmission gates sit on VDD, so VCM feeds VDD through them (7 to 34 uA with VDD at 0 V). On a chip VCM is normally derived from VDD.
+- The trim code is written while rst_n is low, or rst_n is pulsed after the code changes, and never while VDD is below its range. The integrator keeps any charge that a wrong code has piled up and unwinds it by one feedback step a frame, so a code change without a reset leaves tens of extra ones in the bitstream (`overload`).
+
 ## Blocks
 
 | Block | File | Content |
 |---|---|---|
 | bias | `cells/bias.spice` | beta multiplier on res_high_po with start-up, cascoded 1 uA outputs |
-| ota | `cells/ota.spice` | input chopper, two-stage Miller OTA with nulling resistors, resistive-sense CMFB, output chopper |
-| excite | `cells/excite.spice` | plate drivers, CREF, CHR and CO, transfer switches, the reset switch of SNS, common-mode keepers |
-| trim | `cells/trim.spice` | seven binary groups of 2.065 um cap_mim_m3_1 units |
+| ota | `cells/ota.spice` | input chopper, two-stage Miller OTA with nulling resistors, resistive-sense CMFB, output chopper, an RC filter on the mirror gates shorted in reset; the drawn core |
+| excite | `cells/excite.spice` | plate drivers behind level shifters on VREF, CREF, CHR and CO, transfer switches, the sense-node tie with its break-before-make logic |
+| trim | `cells/trim.spice` | seven binary groups of 2.065 um cap_mim_m3_1 units, pass devices in the VREF domain |
 | comparator | `cells/comparator.spice` | lvt preamplifier, StrongARM latch, NAND set-reset latch |
-| integrator | `cells/integrator.spice` | the OTA, CINT of 25 pF a side and its reset switches |
+| integrator | `cells/integrator.spice` | the OTA, CINT of 25 pF a side, anchors of 34 pF from each summing node to VCM, and the reset switches |
 | padchop | `cells/padchop.spice` | the analog top level |
+
+The OTA core is drawn by `layout/ota.py` (klayout.db) and measures 278.8 by 456.2 um. Its input pair is a common-centroid checkerboard with dummies, the first-stage loads and CMFB diodes are common-centroid, the CMFB pair and second stage are interdigitated, every matched group sits in its own guard ring, and the choppers sit beside the pair. The Miller and bypass capacitors are cap_mim_m3_1 and every resistor is res_high_po. `doc/ota_layout.png` is made from the GDS by `layout/plot.py`.
+
+![OTA core layout](doc/ota_layout.png)
 
 ## Results
 
@@ -98,12 +111,15 @@ Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Tools and tests
 
-The project needs the `signoff` sign-off command, ngspice 45 with its d_cosim co-simulation of Icarus Verilog, Icarus Verilog 13, Yosys with read_slang, and Python 3 with pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` sign-off command, ngspice 45 with its d_cosim co-simulation of Icarus Verilog, Icarus Verilog 13, Yosys with read_slang, KLayout's Python module (in `$PYTHON_EXE`), and Python 3 with pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | the whole converter at tt, 48 decisions at 0.15 pF, printing the density |
-| `make test` | builds the RTL, runs the unit tests and `signoff run signoff/padchop.toml` |
+| `make test` | builds the RTL and the OTA layout, runs the unit tests, then `signoff run` on `signoff/padchop.toml` and `signoff/ota.toml` |
+| `make layout` | the OTA core's GDS under `build/layout/` |
 | `make logic` | the sequencer's self-checking testbench in Icarus |
+| `make crossings` | outside CI: each block's shortest bench at the corner crossings and the loop at ff, 85 C, 1.62 V, tabled in `build/crossings/crossings.md` |
+| `make mismatch` | outside CI: loop density, comparator offset, bias start-up and OTA offset with mismatch at ss_cold and ff_hot, tabled in `build/mismatch/mismatch.md` |
 
 The loop bench (`benches/loop.py`) sizes the bench sensor at each corner from the kit's MIM parameters, so the sensor keeps its stated capacitance while the on-chip capacitors move. It then searches the trim code in AC runs in the reset state, picks the nearest code over all 128, and runs the transient with the sequencer in d_cosim.

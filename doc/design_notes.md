@@ -68,7 +68,22 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 
 **Bench bias of the summing nodes.** 10 Gohm across each CINT let junction leakage move the summing nodes by 14 mV at tt and more at 85 C. The loop-gain bench uses 100 Mohm.
 
-**Thermal noise above its budget.** `.noise` (an estimate) gives about 35 uV rms integrated over the closed-loop bandwidth with SNS open and 50 uV with SNS on SP at tt, about three times the 12 uV guide for half the kT/C power. It is set by 2 kT gamma (1 + r) beta / CC with the 8 uA first stage and the lvt pfet's gm/Id of about 17 /V. Meeting it would take about 100 pF of CC and a slower loop, or about seven times the first-stage current. The SNDR row belongs to the model, which is not built yet, so the figure stands open there.
+**Sense-node noise counted twice.** SNS took the single-ended voltage of one summing node at the end of each transfer, common mode included, and carried it to the other summing node, so each sample counted twice. With the OTA fed by the bias block, `.noise` of v(SNS) with SNS on SP (30 kHz to 1 GHz, schematic, an estimate) gave 80 uV at tt, most of it from the bias block's noise through the OTA's mirrors, then the CMFB diode load and tail, and the second stage. SNS is now tied to VCM whenever no transfer is requested, so each sample counts once. The OTA and the integrator were then changed in the steps below, each measured with `signoff sim signoff/padchop.toml ota_noise` on the schematic (an estimate). The figures of steps 0 to 4 integrate the spectrum from 30 kHz to 1 GHz, and that of step 5 is the bench's weighted figure.
+
+| Step | Change | tt | ff_hot |
+|---|---|---|---|
+| 0 | as built, OTA fed by the bias block | 80.2 uV | |
+| 1 | 1 Mohm, 1 pF filter on the mirror gates, CMFB amplifier at 8 uA | 50.8 uV | |
+| 2 | Miller capacitor 21 pF a side, filter 2 Mohm and 2 pF | 40.1 uV | 50.0 uV |
+| 3 | Miller capacitor 31.5 pF a side | 36.5 uV | 45.2 uV |
+| 4 | 15 pF from each summing node to VCM, sense bypass 8 pF | 24.7 uV | 29.3 uV |
+| 5 | anchors 34 pF, nulling resistor 10.4 kohm | | 26.4 uV (weighted) |
+
+Three other tries moved the figure little and were dropped: 4 and 8 pF of load on each output (47.3 uV at ff_hot after step 3), the CMFB amplifier at 16 uA (47.5 uV, 10 uA more), and a 40 kohm resistor in series with SNS (36.7 uV at tt). After step 3 most of the noise was common mode below the CMFB bandwidth and second-stage noise above the loop's crossover, both coupled onto the floating summing node through CINT. The anchors hold that node, and what remains at ff_hot is a third the transfer switch's own kT/C.
+
+**Reset-state margin with the anchors.** In reset the anchors hang on the OTA outputs through the reset switches, and the margin fell to 54 deg with 25 pF anchors at ff_hot. Smaller reset switches made it worse (58.6 deg), larger ones helped a little (64.7 deg). Doubling the nulling resistor to 10.4 kohm moves the zero onto the output pole and gives 68 to 82 deg over the corners with 34 pF.
+
+**Filter short that never conducted.** The first short across the mirror-gate filter was a minimum pfet gated low in reset. Its source sits at IB, 1.1 V below VDD, so it never turned on at ss_cold and tt, and the OTA current was still 1.7% low when the reset ended at ss_cold (`ota_start`). It is now an nfet gated by the second reset inverter, and the current settles within 1% in 12.4 us at ss_cold.
 
 ## Excitation
 
@@ -78,4 +93,6 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 
 **Sense node left floating in reset.** With the SNS reset switch held open, the sense node sat 587 mV above VCM at the end of the integrator reset when it started at VDD, and 134 mV below when it started at VSS (reset_sense bench, tt, schematic). With the switch it sits at VCM to within the bench's resolution.
 
-**Keepers under leakage.** With 1 nA drawn from each summing node, the summing-node common mode ended 8.2 mV below VCM after 48 decisions with the keepers, and 26.8 mV below without them, still falling (loop_leak bench, tt, schematic).
+**Keepers under leakage.** With 1 nA drawn from each summing node, the summing-node common mode ended 8.2 mV below VCM after 48 decisions with the keepers, and 26.8 mV below without them, still falling (loop_leak bench, tt, schematic). Once SNS was tied to VCM between transfers, the tie pulled the common mode back at every transfer, and the keepers were removed because their own kT/C added about 0.9 aF to the in-band noise. With the tie alone the common mode ends 1.2 mV from VCM at ff_hot with the same leakage.
+
+**Plate drivers conducting through at low VDD.** The plate drivers on VREF took their gates straight from the VDD domain, so once VDD fell below about 1.2 V with VREF held, both devices of a driver conducted (42 uA at 0.8 V at tt, 169 uA at ff_hot, `vref_sequence`). Each driver pair now takes its gate from a latch-type level shifter on VREF, which also holds its state once VDD is gone. The worst VREF current is 0.01 uA at tt and 0.41 uA at ff_hot.
