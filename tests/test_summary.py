@@ -173,3 +173,14 @@ def test_a_row_not_measured_is_not_run_where_its_folder_did_not_run(tmp_path):
                                            "| Agreement | at most 4 |  | % |  |  |  | not measured |"],
                        ["density,ff_hot_1v62,0.5,,schematic"])
     assert summary.crossings_table([blocks, loop])[-1] == "| Agreement (%) | at most 4 | no value | not run | not measured |"
+
+
+def test_the_source_names_the_drawn_cells(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "base.toml").write_text('[[cell]]\nname = "ota"\nlayout = "build/ota.gds"\n'
+                                        '[[cell]]\nname = "bias"\nschematic = "cells/bias.spice"\n')
+    (tmp_path / "cross.toml").write_text('include = "base.toml"\n')
+    assert summary.source(tmp_path / "cross.toml") == (
+        "Figures come from the extracted layout of ota and the schematic of every other block.")
+    (tmp_path / "plain.toml").write_text('[[cell]]\nname = "bias"\nschematic = "cells/bias.spice"\n')
+    assert summary.source(tmp_path / "plain.toml") == "Figures come from the schematic."
