@@ -166,41 +166,66 @@ def converting_start(release):
     return first_edge_after(release) + (FRAME * RESET_FRAMES - 1) * TCLK
 
 
+def set_code(spice, code, vdd):
+    for bit in range(measure.TRIM_BITS):
+        spice.run(f"alter v_t{bit} dc={vdd if code >> bit & 1 else 0}")
+
+
+def summing_common_mode(spice, when, label):
+    """Mean of SP and SN against VCM at `when`."""
+    for node, probe in (("sp", "v(xdut.sp)"), ("sn", "v(xdut.sn)"), ("vcm", "v(vcm)")):
+        spice.run(f"meas tran {node}_{label} find {probe} at={when:.6e}")
+    return (spice.value(f"sp_{label}") + spice.value(f"sn_{label}")) / 2 - spice.value(f"vcm_{label}")
+
+
+def sequencer_count(spice, vdd, when):
+    """The sequencer's count of ones, read from its 16 output bits at `when`."""
+    count = 0
+    for bit in range(16):
+        spice.run(f"meas tran count_bit{bit} find v(c{bit}) at={when:.6e}")
+        count |= (spice.value(f"count_bit{bit}") > vdd / 2) << bit
+    return count
+
+
+def searched(folder, deck, vdd):
+    """Trim search in a session of its own, with the fingerprint of its mismatch sample."""
+    # d_cosim serves one analysis a session, so the AC runs of the search go in a session of their own
+    with open(folder / "search.log", "w") as log:
+        spice = Ngspice(folder, log)
+        spice.run(f"source {deck}")
+        drawn = fingerprint(spice)
+        found = search_trim(spice, vdd)
+        spice.close()
+    return drawn, found
+
+
+def transient_session(folder, deck, drawn, log):
+    spice = Ngspice(folder, log)
+    spice.run(f"source {deck}")
+    if fingerprint(spice) != drawn:
+        raise RuntimeError("the transient session drew another mismatch sample than the search")
+    return spice
+
+
 def convert(folder, vdd, dc, release, leak):
     """Trim search, then 48 decisions; prints the density figures."""
     search, transient = write_decks(folder, dc, release, leak=leak)
     converting = converting_start(release)
     stop = converting + (DECISIONS + 1) * FRAME * TCLK + 2 * TCLK
 
-    # d_cosim serves one analysis a session, so the AC runs of the search go in a session of their own
-    with open(folder / "search.log", "w") as log:
-        spice = Ngspice(folder, log)
-        spice.run(f"source {search}")
-        drawn = fingerprint(spice)
-        sensor, reference, weights, code, residual = search_trim(spice, vdd)
-        spice.close()
+    drawn, (sensor, reference, weights, code, residual) = searched(folder, search, vdd)
 
     with open(folder / "transient.log", "w") as log:
-        spice = Ngspice(folder, log)
-        spice.run(f"source {transient}")
-        if fingerprint(spice) != drawn:
-            raise RuntimeError("the transient session drew another mismatch sample than the search")
-        for bit in range(measure.TRIM_BITS):
-            spice.run(f"alter v_t{bit} dc={vdd if code >> bit & 1 else 0}")
+        spice = transient_session(folder, transient, drawn, log)
+        set_code(spice, code, vdd)
         spice.run("save v(fb) v(valid) v(vcm) v(xdut.sp) v(xdut.sn) i(vdd_src) "
                   + " ".join(f"v(c{bit})" for bit in range(16)))
         spice.run(f"tran 20n {stop:.6e}")
         spice.run(f"meas tran idd_mean avg i(vdd_src) from={converting:.6e} to={stop:.6e}")
         idd = spice.value("idd_mean")
         end = stop - TCLK
-        spice.run(f"meas tran sp_end find v(xdut.sp) at={end:.6e}")
-        spice.run(f"meas tran sn_end find v(xdut.sn) at={end:.6e}")
-        spice.run(f"meas tran vcm_end find v(vcm) at={end:.6e}")
-        summing_cm = (spice.value("sp_end") + spice.value("sn_end")) / 2 - spice.value("vcm_end")
-        count = 0
-        for bit in range(16):
-            spice.run(f"meas tran count_bit{bit} find v(c{bit}) at={end:.6e}")
-            count |= (spice.value(f"count_bit{bit}") > vdd / 2) << bit
+        summing_cm = summing_common_mode(spice, end, "end")
+        count = sequencer_count(spice, vdd, end)
         spice.run(f"wrdata {folder / 'decisions.txt'} v(fb) v(valid)")
         spice.close()
 
@@ -233,18 +258,10 @@ def overload(folder, vdd, dc, release, reset=False):
         stop += (RESET_FRAMES + 1) * FRAME * TCLK
     search, transient = write_decks(folder, dc, release, baseline=OVERLOAD_BASELINE, rearm=rearm)
 
-    with open(folder / "search.log", "w") as log:
-        spice = Ngspice(folder, log)
-        spice.run(f"source {search}")
-        drawn = fingerprint(spice)
-        _, _, _, code, residual = search_trim(spice, vdd)
-        spice.close()
+    drawn, (_, _, _, code, residual) = searched(folder, search, vdd)
 
     with open(folder / "transient.log", "w") as log:
-        spice = Ngspice(folder, log)
-        spice.run(f"source {transient}")
-        if fingerprint(spice) != drawn:
-            raise RuntimeError("the transient session drew another mismatch sample than the search")
+        spice = transient_session(folder, transient, drawn, log)
         spice.run("save v(fb) v(valid) v(vcm) v(xdut.sp) v(xdut.sn) "
                   + " ".join(f"v(c{bit})" for bit in range(16)))
         spice.run(f"stop when time > {switch:.6e}")
@@ -252,25 +269,15 @@ def overload(folder, vdd, dc, release, reset=False):
         paused = spice.value("time[length(time)-1]")
         if not switch <= paused < switch + TCLK / 4:
             raise RuntimeError(f"the transient paused at {paused:.6e} s, not at the code change {switch:.6e} s")
-        for bit in range(measure.TRIM_BITS):
-            spice.run(f"alter v_t{bit} dc={vdd if code >> bit & 1 else 0}")
+        set_code(spice, code, vdd)
         spice.run("delete all")
         spice.run("resume")
         end = stop - TCLK
         if spice.value("time[length(time)-1]") < stop - TCLK / 100:
             raise RuntimeError("the transient did not run to its end after the code change")
-        spice.run(f"meas tran sp_end find v(xdut.sp) at={end:.6e}")
-        spice.run(f"meas tran sn_end find v(xdut.sn) at={end:.6e}")
-        spice.run(f"meas tran vcm_end find v(vcm) at={end:.6e}")
-        summing_cm = (spice.value("sp_end") + spice.value("sn_end")) / 2 - spice.value("vcm_end")
-        spice.run(f"meas tran sp_switch find v(xdut.sp) at={switch:.6e}")
-        spice.run(f"meas tran sn_switch find v(xdut.sn) at={switch:.6e}")
-        spice.run(f"meas tran vcm_switch find v(vcm) at={switch:.6e}")
-        overload_cm = (spice.value("sp_switch") + spice.value("sn_switch")) / 2 - spice.value("vcm_switch")
-        count = 0
-        for bit in range(16):
-            spice.run(f"meas tran count_bit{bit} find v(c{bit}) at={end:.6e}")
-            count |= (spice.value(f"count_bit{bit}") > vdd / 2) << bit
+        summing_cm = summing_common_mode(spice, end, "end")
+        overload_cm = summing_common_mode(spice, switch, "switch")
+        count = sequencer_count(spice, vdd, end)
         spice.run(f"wrdata {folder / 'decisions.txt'} v(fb) v(valid)")
         spice.close()
 

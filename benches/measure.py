@@ -10,7 +10,7 @@ class MeasureError(ValueError):
     pass
 
 
-def _finite(value, what):
+def finite(value, what):
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -25,10 +25,10 @@ def nearest_code(baseline, weights):
 
     Every code is tried, because a binary array with mismatch need not be monotonic.
     Returns (code, residual) with residual = baseline - CT(code)."""
-    baseline = _finite(baseline, "baseline")
+    baseline = finite(baseline, "baseline")
     if len(weights) != TRIM_BITS:
         raise MeasureError(f"expected {TRIM_BITS} bit weights, got {len(weights)}")
-    weights = [_finite(weight, f"weight of bit {bit}") for bit, weight in enumerate(weights)]
+    weights = [finite(weight, f"weight of bit {bit}") for bit, weight in enumerate(weights)]
     for bit, weight in enumerate(weights):
         if weight <= 0:
             raise MeasureError(f"weight of bit {bit} is not positive: {weight}")
@@ -52,7 +52,7 @@ def read_columns(path, count):
                 continue
             if len(fields) != 2 * count:
                 raise MeasureError(f"{path}:{number}: expected {2 * count} fields, got {len(fields)}")
-            values = [_finite(field, f"{path}:{number}") for field in fields]
+            values = [finite(field, f"{path}:{number}") for field in fields]
             times.append(values[0])
             for index in range(count):
                 columns[index].append(values[2 * index + 1])
@@ -87,7 +87,7 @@ def _value_at(times, values, when):
 
 def timed_decisions(times, feedback, valid, vdd):
     """(time, bit) of each decision: the feedback at the middle of each valid pulse."""
-    vdd = _finite(vdd, "vdd")
+    vdd = finite(vdd, "vdd")
     if vdd <= 0:
         raise MeasureError(f"vdd is not positive: {vdd}")
     if not (len(times) == len(feedback) == len(valid)):
@@ -115,7 +115,7 @@ def decisions(times, feedback, valid, vdd):
 
 def decisions_after(timed, when):
     """Bits of the decisions that come after `when`."""
-    when = _finite(when, "time")
+    when = finite(when, "time")
     return [bit for time, bit in timed if time > when]
 
 

@@ -2,6 +2,11 @@
 
 import argparse
 import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 VREF = 1.5
@@ -19,11 +24,11 @@ class BudgetError(ValueError):
 
 def _positive(value, what):
     try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise BudgetError(f"{what} is not a number: {value!r}") from None
-    if not math.isfinite(number) or number <= 0:
-        raise BudgetError(f"{what} must be positive and finite: {value!r}")
+        number = measure.finite(value, what)
+    except measure.MeasureError as error:
+        raise BudgetError(str(error)) from None
+    if number <= 0:
+        raise BudgetError(f"{what} must be positive: {value!r}")
     return number
 
 

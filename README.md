@@ -109,6 +109,12 @@ One whole-converter run (trim search and a transient of about 0.86 ms) took 315 
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
+## Corners and mismatch
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, and the whole loop at ff, 85 C, 1.62 V (`make crossings` on commit 3348a01, with the extracted OTA core and every other block as schematic). The table is in `doc/crossings.md`. Every row held at every crossing. The smallest margins were 64.2 deg of differential phase margin at ss, -20 C, 1.62 V with the passives low, and 25.9 uV of sense-node noise at ff, 85 C, 1.62 V against its 27.2 uV limit. The loop gave 0.542 at ff, 85 C, 1.62 V, with 56.9 uA of supply current.
+
+Mismatch at the extremes (`make mismatch` on the same commit, `doc/mismatch.md`) gave a loop density of 0.479 to 0.500 at ss_cold and 0.521 to 0.542 at ff_hot over three samples, none crossing the 0.44 to 0.56 rows. The comparator's offset stayed within -5.2 to 3.7 mV at 3 sigma of eight samples, the bias started within 4.70 us, and the OTA's offset with the choppers held still was 0.53 mV sigma at every corner, which the chopper moves to 30 kHz.
+
 ## Tools and tests
 
 The project needs the `signoff` sign-off command, ngspice 45 with its d_cosim co-simulation of Icarus Verilog, Icarus Verilog 13, Yosys with read_slang, KLayout's Python module (in `$PYTHON_EXE`), and Python 3 with pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
