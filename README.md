@@ -76,36 +76,46 @@ The OTA core is drawn by `layout/ota.py` (klayout.db) and measures 278.8 by 456.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/padchop.toml` in CI (its `spec/table.md`), on the schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the model of errors and noise is not built, so its rows print no figure.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8cda895 (the `spec/table.md` of `signoff run signoff/padchop.toml`, and `signoff run signoff/ota.toml`). The OTA core is simulated from its extracted layout, and every other block from its schematic with junction areas and estimated wire loads. The model of errors and noise is not built yet, so its rows print no figure. Noise figures come from `.noise` and are estimates.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Density over 48 decisions at 0.15 pF, typical | 0.46 to 0.54 | 0.500 | tt | schematic, loop |
-| Density, every corner | 0.44 to 0.56 | 0.542 | ff_hot (0.500 at tt and ss_cold) | schematic, loop |
-| Density, typical with mismatch (3 samples) | 0.46 to 0.54 | 0.500 | tt | schematic, loop |
-| Supply current, typical | at most 60 uA | 38.6 uA | tt (30.1 at ss_cold, 52.4 at ff_hot) | schematic, loop |
-| OTA DC gain under the integrator load | at least 70 dB | 84.0 dB | ss_cold (81.5 at ff_hot) | schematic, ota_ac |
-| Differential loop phase margin, worst of three states | at least 60 deg | 74.0 deg | ff_hot | schematic, ota_ac |
-| CMFB phase margin | at least 45 deg | 74.3 deg | tt | schematic, ota_ac |
+| Density over 48 decisions at 0.15 pF, typical | 0.46 to 0.54 | 0.500 | tt | extracted OTA, loop |
+| Density, every corner | 0.44 to 0.56 | 0.542 | ff_hot (0.500 at tt and ss_cold) | extracted OTA, loop |
+| Density, typical with mismatch (3 samples) | 0.46 to 0.54 | 0.500 | tt | extracted OTA, loop |
+| Supply current, typical | at most 60 uA | 42.5 uA | tt | extracted OTA, loop |
+| OTA DC gain under the integrator load | at least 70 dB | 83.1 dB | ss_cold | extracted OTA, ota_ac |
+| Differential loop phase margin, worst of three states | at least 60 deg | 68.3 deg | ss_cold, in reset (77.0 at ff_hot) | extracted OTA, ota_ac |
+| CMFB phase margin | at least 45 deg | 91.3 deg | ff_hot | extracted OTA, ota_ac |
 | Bias start-up | at most 20 us | 4.68 us | ss_cold | schematic, startup |
 | Bias start-up with mismatch (8 samples) | at most 20 us | 3.29 us | tt | schematic, startup |
 | Sequencer testbench failures and unknown outputs | 0 | 0 and 0 | one run | Icarus, logic |
+| Extracted OTA gain and phase margin (`signoff/ota.toml`) | 70 dB, 60 deg | 83.1 dB, 68.3 deg | ss_cold | extracted OTA, ota_ac |
 | SNDR, baseline after trim, model density agreement | see the specification | not built | | model |
 | Sequencer flow violations and slack | see the specification | not built | | flow |
 
-The project's own rows hold the cases of the design review on the transistors.
+The span uses densities 0.33 to 0.67, so the 0.04 window of the density rows is 36 fF of input, 12% of the 0.3 pF span, and one decision in 48 is 18.75 fF. The density rows therefore catch a broken converter, not a gain error of a few percent, which the model's agreement row and its transfer curve will carry.
+
+The project's own rows hold the cases of the design reviews on the transistors.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Share of the plate charge integrated in one half frame | at least 0.7 | 0.818 | tt | schematic, transfer |
-| Residual baseline after the trim search, baselines 4.5 to 5.5 pF | at most 2% | 1.56% | tt (1.33% at ff_hot) | schematic, trim_span |
-| Sense node against VCM at the end of reset, from either rail | at most 5 mV | 0 mV | every corner | schematic, reset_sense |
-| Summing-node common mode with 1 nA drawn from each summing node | within 20 mV | -9.0 mV | ff_hot | schematic, loop_leak |
-| Density with 1 nA drawn from each summing node | 0.44 to 0.56 | 0.542 | ff_hot | schematic, loop_leak |
+| Sense-node noise, `.noise` weighted for the two samples of a frame (an estimate) | at most 27.2 uV | 26.1 uV | ff_hot (21.6 at tt, 17.8 at ss_cold) | extracted OTA, ota_noise |
+| OTA current within 1% before the reset ends | at most 58 us | 12.8 us | ss_cold | extracted OTA, ota_start |
+| Share of the plate charge integrated in one half frame | at least 0.7 | 0.893 | tt | extracted OTA, transfer |
+| Residual baseline after the trim search, baselines 4.5 to 5.5 pF | at most 2% | 1.56% | tt | extracted OTA, trim_span |
+| Sense node against VCM at the end of reset, from either rail | at most 5 mV | 0 mV | every corner | extracted OTA, reset_sense |
+| Summing-node common mode with 1 nA drawn from each summing node | within 20 mV | -1.2 mV | ff_hot | extracted OTA, loop_leak |
+| Density with 1 nA drawn from each summing node | 0.44 to 0.56 | 0.542 | ff_hot | extracted OTA, loop_leak |
 | Comparator wrong decisions at 0.5 mV | 0 | 0 | every corner | schematic, comparator |
 | Comparator offset, 3 sigma of 8 samples | at most 10 mV | 3.3 mV | tt | schematic, comparator |
+| VREF current with VDD stepped from its corner value to 0 V | at most 1 uA | 0.44 uA | ff_hot | extracted OTA, vref_sequence |
+| Density over the 48 decisions after code 0 is replaced by the searched code, with a one-clock rst_n pulse | 0.44 to 0.56 | 0.500 | tt | extracted OTA, overload_reset |
+| The same without the rst_n pulse (a listed miss) | 0.44 to 0.56 | 0.708 | tt | extracted OTA, overload |
 
-One whole-converter run (trim search and a transient of about 0.86 ms) took 315 s of ngspice CPU time at tt and 297 s at ss_cold on one thread, with seven other runs beside it, and the whole `.ci/run` took 9.8 minutes on 8 cores.
+The noise budget in `doc/noise_budget.md` puts these figures together into an SNDR estimate of 86.1 dB at ff_hot, 87.1 dB at tt and 87.8 dB at ss_cold (schematic figures of the same benches, an estimate), against the specification's 84 dB.
+
+One whole-converter run (trim search and a transient of about 0.86 ms) took 432 to 485 s of ngspice CPU time on one thread, with seven other runs beside it, and the overload cases about 595 s. The whole `.ci/run` took 18.1 minutes on 8 cores.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 

@@ -20,6 +20,12 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 
 **Power-up reset without an edge.** With rst_n low from time zero the asynchronous reset had no edge, so the outputs were unknown until the first clock. The testbench starts rst_n unknown and drives it low after 1 ns, as a reset at power-up does.
 
+**Operating point unreliable for the sequencing deck.** With the summing and sense nodes floating, the operating point fell back to a transient one and gave false VREF currents. The sequencing deck steps VDD in a transient instead and reads settled averages.
+
+**A stop condition that stays armed.** After `stop when` paused the overload transient, `resume` stopped again at the next step. The bench deletes the stop with `delete all` before it resumes.
+
+**Overload wind-up.** Code 0 on a 5.5 pF baseline piles up excess charge for 16 decisions, and once the searched code is set the integrator unwinds it one feedback step a frame, so the next 48 decisions gave 0.708 at tt (`overload`). Nothing in the converter sees the code change, so the trim procedure asserts rst_n after a write, and with that pulse the next 48 decisions give 0.500 (`overload_reset`).
+
 ## Bias
 
 **Supply sensitivity.** Plain mirrors of L = 2 um moved the outputs 9% over 1.62 to 1.98 V, and L = 8 um only halved that. The outputs are cascoded, with the cascode gate lifted about 0.2 V above the mirror gate by res_high_po units. They now move 0.5% over the supply range.
@@ -96,3 +102,21 @@ Three other tries moved the figure little and were dropped: 4 and 8 pF of load o
 **Keepers under leakage.** With 1 nA drawn from each summing node, the summing-node common mode ended 8.2 mV below VCM after 48 decisions with the keepers, and 26.8 mV below without them, still falling (loop_leak bench, tt, schematic). Once SNS was tied to VCM between transfers, the tie pulled the common mode back at every transfer, and the keepers were removed because their own kT/C added about 0.9 aF to the in-band noise. With the tie alone the common mode ends 1.2 mV from VCM at ff_hot with the same leakage.
 
 **Plate drivers conducting through at low VDD.** The plate drivers on VREF took their gates straight from the VDD domain, so once VDD fell below about 1.2 V with VREF held, both devices of a driver conducted (42 uA at 0.8 V at tt, 169 uA at ff_hot, `vref_sequence`). Each driver pair now takes its gate from a latch-type level shifter on VREF, which also holds its state once VDD is gone. The worst VREF current is 0.01 uA at tt and 0.41 uA at ff_hot.
+
+**VREF fed VDD through the trim wells.** The trim pass pfets had their n-wells on VDD and their diffusion at VREF, so the junctions conducted once VDD dropped (430 uA from VREF at VDD = 0 at tt). Gated from the VDD domain, a pass pfet also conducted into the grounded plate of a cleared bit at 0.8 V (38 uA). The wells are on VREF, the gates come from a latching level shifter on VREF, and the pass pfet is hvt, because a regular one leaked 0.17 uA from VREF at ff_hot with no gate drive. The shifters cannot flip with VDD at 0.8 V at ss_cold, so the trim code must not change while VDD is low.
+
+**VCM fed VDD at VDD = 0.** The n-wells of the mid-rail transmission gates sit on VDD, so with VDD at 0 V and VCM held, VCM feeds VDD through them (13 uA at tt, 34 uA at ff_hot, `vref_sequence`). Moving those wells would change every mid-rail switch and the drawn core, so the README asks that VCM never be present without VDD, and the item stays on the pending list.
+
+## Layout
+
+**n-well spacing between groups.** Groups stacked 1.6 um apart left differently tied n-wells 1.0 um apart, under the 1.27 um rule (both KLayout's deck and Magic). The gap between groups is 2 um.
+
+**Contacts at the ring corners.** Contact arrays overlapped at the corners of the tap rings, and a 0.4 um tap left only 0.115 um around each contact against 0.12 um. The ring sides are split at the corners and the ring is 0.45 um wide.
+
+**Via3 outside metal 4.** The top-plate landing of a MIM unit had its via3 outside the 0.8 um metal 4 strap. A metal 4 pad covers the landing.
+
+**Latch-up spacing in the pair.** In the four-row input pair, p-diffusion sat more than 15 um from an n-tap (Magic's LU.3). Tap straps run between the rows.
+
+**Mirror order.** LVS found `xmloadp` at W = 16 um against 40 um, because the generator of the interleaved mirror sequence swapped the P and N units on one half. It now builds a half, a centre and the mirrored half.
+
+**Margin with the parasitics.** With the nulling resistors at 5.2 kohm, the extracted margin was 60.1 deg against 65.1 deg on the schematic. The extraction shows 0.39 pF from each output to VSS, mostly MIM bottom plates, and 0.36 pF from `cmsense` to each output. With 10.4 kohm the extracted core and the schematic agree within 0.1 deg (68.3 deg at ss_cold).
