@@ -57,13 +57,13 @@ xi_rsb VDD VSS rsti_b rsti_on excite_inv
 * SNS is tied to VCM whenever no transfer is requested, so each sample it takes when a
 * transfer opens is dumped instead of carried to the other summing node. Break-before-make:
 * the tie closes only after both transfer nfet gates are low, and a transfer closes only
-* after the tie nfet gate is low. Each side waits for the other's request to drop, never
-* for its switch, so the pair cannot lock.
+* after the tie nfet gate is low. Every switch opens on its request alone, so the pair
+* cannot lock.
 xi_gap VDD VSS p1_req p2_req gap excite_nor
 xi_wantb VDD VSS gap rsti_on tie_want_b excite_nor
 xi_want VDD VSS tie_want_b tie_want excite_inv
-xi_float VDD VSS p1_on p2_on float excite_nor
-xi_tieb VDD VSS tie_want float tie_b excite_nand2
+xi_apart VDD VSS p1_on p2_on apart excite_nor
+xi_tieb VDD VSS tie_want apart tie_b excite_nand2
 xi_tie VDD VSS tie_b tie_on excite_inv
 xi_clear VDD VSS tie_on tie_clear excite_inv
 xi_p1onb VDD VSS p1_req tie_clear p1_off excite_nand2
