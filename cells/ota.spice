@@ -87,7 +87,7 @@ xm5p outp stage1p VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=3 nf=12 ad=8.7 as=10.15
 xm5n outn stage1n VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=3 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * miller compensation
-xrzp stage1p zerop VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 5.2 kohm, a little above 1/gm of xm5
+xrzp stage1p zerop VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10.4 kohm, twice 1/gm of xm5, so the zero meets the output pole with the anchors in reset
 xccp0 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 21 x 1.5 pF, the closed-loop noise bandwidth goes as 1/CC
 xccp1 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccp2 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
