@@ -76,7 +76,7 @@ The OTA core is drawn by `layout/ota.py` (klayout.db) and measures 278.8 by 456.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8cda895 (the `spec/table.md` of `signoff run signoff/padchop.toml`, and `signoff run signoff/ota.toml`). The OTA core is simulated from its extracted layout, and every other block from its schematic with junction areas and estimated wire loads. The model of errors and noise is not built yet, so its rows print no figure. Noise figures come from `.noise` and are estimates.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8cda895, and a second run on 4e2a99e gave the same table (the `spec/table.md` of `signoff run signoff/padchop.toml`, and `signoff run signoff/ota.toml`). The OTA core is simulated from its extracted layout, and every other block from its schematic with junction areas and estimated wire loads. The model of errors and noise is not built yet, so its rows print no figure. Noise figures come from `.noise` and are estimates.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -115,7 +115,7 @@ The project's own rows hold the cases of the design reviews on the transistors.
 
 The noise budget in `doc/noise_budget.md` puts these figures together into an SNDR estimate of 86.1 dB at ff_hot, 87.1 dB at tt and 87.8 dB at ss_cold (schematic figures of the same benches, an estimate), against the specification's 84 dB.
 
-One whole-converter run (trim search and a transient of about 0.86 ms) took 432 to 485 s of ngspice CPU time on one thread, with seven other runs beside it, and the overload cases about 595 s. The whole `.ci/run` took 18.1 minutes on 8 cores.
+One whole-converter run (trim search and a transient of about 0.86 ms) took 432 to 485 s of ngspice CPU time on one thread, with seven other runs beside it, and the overload cases about 595 s. The whole `.ci/run` took 18.1 and 18.3 minutes on 8 cores in the two runs.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
