@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all loop build rtl layout unit test signoff logic crossings mismatch clean
+.PHONY: all loop build rtl layout unit test signoff logic flow crossings mismatch transfer plots clean
 
 all: loop
 
@@ -40,6 +40,10 @@ doc/ota_layout.png: $(BUILD)/layout/ota.gds layout/plot.py
 logic:
 	sh benches/logic.sh
 
+# sequencer through the stock OpenROAD flow, under build/flow
+flow:
+	sh benches/flow.sh
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -54,6 +58,14 @@ crossings:
 
 mismatch:
 	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash crossings/run.sh mismatch
+
+# outside CI: the whole converter at dC of 0 to 0.3 pF at tt, for the transfer curve
+transfer:
+	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash crossings/run.sh transfer
+
+# datasheet curves from the last signoff run and make transfer, into doc/
+plots:
+	$(PYTHON) doc/plots.py --runs build/signoff/padchop/spec --transfer build/transfer/runs/spec --out doc
 
 clean:
 	rm -rf $(BUILD)

@@ -43,7 +43,8 @@ xcr4 sns_s cr_plate sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
 xcr5 sns_s cr_plate sky130_fd_pr__cap_mim_m3_1 w={side_half} l={side_half}
 
 * electrode, bond and pad parasitics
-xcp sns_s 0 sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
+v_meter_cp 0 cp_plate dc 0 ac 0
+xcp sns_s cp_plate sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
 xcpad_s exs 0 sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
 xcpad_r exr 0 sky130_fd_pr__cap_mim_m3_1 w={side_1p} l={side_1p}
 r_bond sns_s sns 1

@@ -1,7 +1,6 @@
 """Whole-converter run: trim search at the corner, then 48 decisions at dC = 0.15 pF."""
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -10,111 +9,28 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import frame_loop  # noqa: E402
 import measure  # noqa: E402
+from converter import (FRAME, RESET_FRAMES, ROOT, TCLK, Ngspice, calibrate, comparator_offset,  # noqa: E402
+                       converter_lines, converting_start, ota_figures, parameters, phase_sources,
+                       search_trim, set_code)
 
-ROOT = Path(__file__).resolve().parent.parent
-TCLK = 1 / 960e3
-FIRST_EDGE = 0.5e-6
-FRAME = 16
-RESET_FRAMES = 2
 DECISIONS = 48
-AC_FREQUENCY = 1e3
 SPAN_BASELINES = (4.5e-12, 4.75e-12, 5.0e-12, 5.25e-12, 5.5e-12)
 OVERLOAD_BASELINE = 5.5e-12
 OVERLOAD_DECISIONS = 16
-SPICE_INIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
-class Ngspice:
-    """ngspice in pipe mode, one command at a time."""
-
-    MARK = "padchop-command-done"
-
-    def __init__(self, folder, log):
-        self.log = log
-        self.process = subprocess.Popen(
-            ["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, text=True, bufsize=1)
-
-    def run(self, command):
-        self.process.stdin.write(f"{command}\necho {self.MARK}\n")
-        self.process.stdin.flush()
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == self.MARK:
-                break
-            lines.append(line.rstrip("\n"))
-        else:
-            raise RuntimeError(f"ngspice ended during: {command}")
-        for line in lines:
-            lowered = line.lower()
-            if ("error" in lowered and "no error" not in lowered) or "unable to open" in lowered \
-                    or "mismatched xspice/co-simulator" in lowered:
-                raise RuntimeError(f"ngspice: {line.strip()} (during: {command})")
-        return lines
-
-    def value(self, expression):
-        for line in self.run(f"print {expression}"):
-            name, _, number = line.partition(" = ")
-            if name.strip() == expression.replace(" ", ""):
-                return float(number.split(",")[0])
-        raise RuntimeError(f"ngspice printed no value for {expression}")
-
-    def close(self):
-        # drain what ngspice prints on its way out, or a full pipe holds it forever
-        remaining, _ = self.process.communicate("quit\n")
-        self.log.write(remaining)
-
-
-def capacitance(spice, source):
-    """Charge that a 1 V AC step on `source` moves into the sense node, as a capacitance."""
-    spice.run(f"alter @{source}[acmag]=1")
-    spice.run(f"ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}")
-    current = complex(spice.value("real(i(v_vcm_meter))"), spice.value("imag(i(v_vcm_meter))"))
-    # a meter's AC sits between the pin and the plate, so the plate moves by -1 V
-    drive = -1.0
-    if source == "vref_src":
-        drive = complex(spice.value("real(v(vref))"), spice.value("imag(v(vref))"))
-    spice.run(f"alter @{source}[acmag]=0")
-    return -(current / drive).imag / (2 * math.pi * AC_FREQUENCY)
-
-
-def search_trim(spice, vdd):
-    """Sensor, baseline and bit weights from AC runs in the reset state, then the nearest code."""
-    sensor = capacitance(spice, "v_meter_cb")
-    reference = capacitance(spice, "v_meter_cr")
-    if not (4e-12 < sensor < 6e-12 and 4.4e-12 < reference < 4.6e-12):
-        raise RuntimeError(f"sensor reads CB = {sensor:.4e} F, CR = {reference:.4e} F")
-    plates = capacitance(spice, "vref_src")
-    weights = []
-    for bit in range(measure.TRIM_BITS):
-        spice.run(f"alter v_t{bit} dc={vdd}")
-        weights.append(capacitance(spice, "vref_src") - plates)
-        spice.run(f"alter v_t{bit} dc=0")
-    code, residual = measure.nearest_code(sensor - reference, weights)
-    return sensor, reference, weights, code, residual
-
-
-def first_edge_after(time):
-    return FIRST_EDGE + math.ceil((time - FIRST_EDGE) / TCLK) * TCLK
-
-
-def write_decks(folder, dc, release, leak=None, sense_start=None, baseline=5e-12, rearm=1.0):
-    """Two decks of one netlist: the trim search with the board holding the reset state,
-    and the transient with the sequencer in d_cosim. Both add their logic after every
-    device that draws mismatch, so the two sessions draw the same sample from one seed."""
+def write_decks(folder, vdd, dc, release, leak=None, sense_start=None, baseline=5e-12, rearm=1.0):
+    """Two decks of one netlist: the trim search, with the board holding the reset state and
+    then clocking the model's calibration frames, and the transient with the sequencer in
+    d_cosim. Both add their logic after every device that draws mismatch, so the two sessions
+    draw the same sample from one seed."""
     vvp = folder / "sequencer_cosim.vvp"
     if not vvp.exists():
         subprocess.run(
             ["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/sequencer.sv"),
              str(ROOT / "benches/sequencer_cosim.sv")], check=True)
-        (folder / ".spiceinit").write_text(SPICE_INIT)
 
     top = ROOT / "cells/padchop.spice"
     if leak is not None:
@@ -126,15 +42,7 @@ def write_decks(folder, dc, release, leak=None, sense_start=None, baseline=5e-12
         top = folder / "padchop_leak.spice"
         top.write_text(text)
 
-    common = [
-        "padchop whole converter",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'cells/integrator.spice'}",
-        f".include {top}",
-        f".param cb={baseline} delta_c={dc} t_release={release} t_rearm={rearm}",
-        f".include {ROOT / 'benches/loop.spice'}",
-    ]
+    common = converter_lines(dc, release, baseline=baseline, rearm=rearm, top=top)
     if sense_start is not None:
         common.append(f".ic v(sns)={sense_start}")
     name = "loop" if sense_start is None else f"loop_sense_{sense_start:g}"
@@ -142,7 +50,7 @@ def write_decks(folder, dc, release, leak=None, sense_start=None, baseline=5e-12
         name += f"_cb_{baseline * 1e12:g}p"
 
     search = folder / f"{name}_search.sp"
-    search.write_text("\n".join(common + [f".include {ROOT / 'benches/loop_reset.spice'}", ".end", ""]))
+    search.write_text("\n".join(common + phase_sources(converting_start(release), vdd) + [".end", ""]))
     transient = folder / f"{name}.sp"
     transient.write_text("\n".join(common + [
         # ngspice lowers the case of the netlist, sim_args too, so the name is relative to the run folder
@@ -161,16 +69,6 @@ def fingerprint(spice):
     return [spice.value(probe) for probe in FINGERPRINT]
 
 
-def converting_start(release):
-    """Start of the first converting frame, where rst_int falls."""
-    return first_edge_after(release) + (FRAME * RESET_FRAMES - 1) * TCLK
-
-
-def set_code(spice, code, vdd):
-    for bit in range(measure.TRIM_BITS):
-        spice.run(f"alter v_t{bit} dc={vdd if code >> bit & 1 else 0}")
-
-
 def summing_common_mode(spice, when, label):
     """Mean of SP and SN against VCM at `when`."""
     for node, probe in (("sp", "v(xdut.sp)"), ("sn", "v(xdut.sn)"), ("vcm", "v(vcm)")):
@@ -187,16 +85,27 @@ def sequencer_count(spice, vdd, when):
     return count
 
 
-def searched(folder, deck, vdd):
-    """Trim search in a session of its own, with the fingerprint of its mismatch sample."""
+def searched(folder, deck, vdd, release=None):
+    """Trim search in a session of its own, with the fingerprint of its mismatch sample, and
+    the model's calibration frames after it when a release time is given."""
     # d_cosim serves one analysis a session, so the AC runs of the search go in a session of their own
     with open(folder / "search.log", "w") as log:
         spice = Ngspice(folder, log)
         spice.run(f"source {deck}")
         drawn = fingerprint(spice)
         found = search_trim(spice, vdd)
+        blocks = None if release is None else calibrate(spice, vdd, release, *found[:4])
         spice.close()
-    return drawn, found
+    return drawn, found, blocks
+
+
+def model_decisions(folder, vdd, blocks):
+    """The frame model's decisions over the same frames from the same start, noiseless, with
+    the capacitances and calibration frames of this run and the OTA's gain at this corner."""
+    model = parameters(blocks, ota_figures(folder), comparator_offset(folder, vdd, float(os.environ["SIGNOFF_VCM"])),
+                       float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+    return frame_loop.run(model, blocks["c_sensor"], blocks["code"], blocks["c_delta"], DECISIONS + 1,
+                          start=blocks["release"])[1:]
 
 
 def transient_session(folder, deck, drawn, log):
@@ -209,11 +118,13 @@ def transient_session(folder, deck, drawn, log):
 
 def convert(folder, vdd, dc, release, leak):
     """Trim search, then 48 decisions; prints the density figures."""
-    search, transient = write_decks(folder, dc, release, leak=leak)
+    search, transient = write_decks(folder, vdd, dc, release, leak=leak)
     converting = converting_start(release)
     stop = converting + (DECISIONS + 1) * FRAME * TCLK + 2 * TCLK
 
-    drawn, (sensor, reference, weights, code, residual) = searched(folder, search, vdd)
+    # the leakage case is not modelled, so it skips the calibration frames
+    drawn, (sensor, reference, weights, code, residual), blocks = searched(
+        folder, search, vdd, release=None if leak else release)
 
     with open(folder / "transient.log", "w") as log:
         spice = transient_session(folder, transient, drawn, log)
@@ -243,6 +154,12 @@ def convert(folder, vdd, dc, release, leak):
     print(f"idd_ua = {-1e6 * idd:.3f}")
     print(f"summing_cm_mv = {1e3 * summing_cm:.2f}")
     print("bitstream: " + "".join(str(bit) for bit in bits[:DECISIONS]))
+    if blocks is not None:
+        modelled = [int(bit) for bit in model_decisions(folder, vdd, blocks)]
+        density = measure.density(modelled, DECISIONS)
+        print(f"density_model = {density:.4f}")
+        print(f"density_gap_pct = {100 * abs(density - result):.3f}")
+        print("bitstream of the model: " + "".join(str(bit) for bit in modelled))
 
 
 def overload(folder, vdd, dc, release, reset=False):
@@ -256,9 +173,9 @@ def overload(folder, vdd, dc, release, reset=False):
     if reset:
         rearm = switch
         stop += (RESET_FRAMES + 1) * FRAME * TCLK
-    search, transient = write_decks(folder, dc, release, baseline=OVERLOAD_BASELINE, rearm=rearm)
+    search, transient = write_decks(folder, vdd, dc, release, baseline=OVERLOAD_BASELINE, rearm=rearm)
 
-    drawn, (_, _, _, code, residual) = searched(folder, search, vdd)
+    drawn, (_, _, _, code, residual), _ = searched(folder, search, vdd)
 
     with open(folder / "transient.log", "w") as log:
         spice = transient_session(folder, transient, drawn, log)
@@ -308,7 +225,7 @@ def sense_reset(folder, vdd, release):
     released = converting_start(release)
     worst = 0.0
     for start in (0.0, vdd):
-        _, deck = write_decks(folder, 0.15e-12, release, sense_start=start)
+        _, deck = write_decks(folder, vdd, 0.15e-12, release, sense_start=start)
         with open(folder / f"sense_{start:g}.log", "w") as log:
             spice = Ngspice(folder, log)
             spice.run(f"source {deck}")
@@ -327,7 +244,7 @@ def trim_span(folder, vdd):
     """Trim search alone over the sensor baselines that the trim must cancel."""
     worst = 0.0
     for baseline in SPAN_BASELINES:
-        deck, _ = write_decks(folder, 0.15e-12, 25e-6, baseline=baseline)
+        deck, _ = write_decks(folder, vdd, 0.15e-12, 25e-6, baseline=baseline)
         with open(folder / f"span_{baseline * 1e12:g}p.log", "w") as log:
             spice = Ngspice(folder, log)
             spice.run(f"source {deck}")

@@ -55,6 +55,7 @@ foreach st 1 2 3
   let t = (tv * ti - 1) / (tv + ti + 2)
   let tdb = db(t)
   let tph = 180 / pi * ph(t)
+  wrdata loop_gain_{$name}.txt tdb tph
   meas ac ugf when tdb=0 fall=1 > /dev/null
   meas ac phase find tph at=ugf > /dev/null
 

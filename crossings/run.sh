@@ -55,8 +55,20 @@ mismatch() {
   return $status
 }
 
+transfer() {
+  local out=build/transfer status=0 benches
+  rm -rf "$out"
+  mkdir -p "$out"
+  describe > "$out/commit.txt"
+  benches=$(grep -o '^name = "loop_dc_[0-9p]*"' crossings/padchop_transfer.toml | cut -d'"' -f2 | tr '\n' ' ')
+  "$SIGNOFF" sim crossings/padchop_transfer.toml $benches --corner tt --samples 0 -j 6 \
+    --out "$out/runs" >"$out/runs.log" 2>&1 || status=1
+  return $status
+}
+
 case "${1:-}" in
   crossings) crossings ;;
   mismatch) mismatch ;;
-  *) echo "usage: $0 crossings|mismatch" >&2; exit 2 ;;
+  transfer) transfer ;;
+  *) echo "usage: $0 crossings|mismatch|transfer" >&2; exit 2 ;;
 esac

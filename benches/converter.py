@@ -1,0 +1,371 @@
+"""The converter on its board in ngspice: sessions, decks and the block simulations of the model."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import frame_loop  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TCLK = 1 / 960e3
+FIRST_EDGE = 0.5e-6
+FRAME = 16
+RESET_FRAMES = 2
+AC_FREQUENCY = 1e3
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+RELEASE = 25e-6
+BASELINE = 5e-12
+DELTA = 0.15e-12
+
+class Ngspice:
+    """ngspice in pipe mode, one command at a time."""
+
+    MARK = "padchop-command-done"
+
+    def __init__(self, folder, log):
+        self.log = log
+        (Path(folder) / ".spiceinit").write_text(SPICE_INIT)
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def run(self, command):
+        self.process.stdin.write(f"{command}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            lines.append(line.rstrip("\n"))
+        else:
+            raise RuntimeError(f"ngspice ended during: {command}")
+        for line in lines:
+            lowered = line.lower()
+            if ("error" in lowered and "no error" not in lowered) or "unable to open" in lowered \
+                    or "mismatched xspice/co-simulator" in lowered or "timestep too small" in lowered:
+                raise RuntimeError(f"ngspice: {line.strip()} (during: {command})")
+        return lines
+
+    def value(self, expression):
+        for line in self.run(f"print {expression}"):
+            name, _, number = line.partition(" = ")
+            if name.strip() == expression.replace(" ", ""):
+                return float(number.split(",")[0])
+        raise RuntimeError(f"ngspice printed no value for {expression}")
+
+    def close(self):
+        # drain what ngspice prints on its way out, or a full pipe holds it forever
+        remaining, _ = self.process.communicate("quit\n")
+        self.log.write(remaining)
+
+
+def capacitance(spice, source):
+    """Charge that a 1 V AC step on `source` moves into the sense node, as a capacitance."""
+    spice.run(f"alter @{source}[acmag]=1")
+    spice.run(f"ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}")
+    current = complex(spice.value("real(i(v_vcm_meter))"), spice.value("imag(i(v_vcm_meter))"))
+    # a meter's AC sits between the pin and the plate, so the plate moves by -1 V
+    drive = -1.0
+    if source == "vref_src":
+        drive = complex(spice.value("real(v(vref))"), spice.value("imag(v(vref))"))
+    spice.run(f"alter @{source}[acmag]=0")
+    return -(current / drive).imag / (2 * math.pi * AC_FREQUENCY)
+
+
+def search_trim(spice, vdd):
+    """Sensor, baseline and bit weights from AC runs in the reset state, then the nearest code."""
+    sensor = capacitance(spice, "v_meter_cb")
+    reference = capacitance(spice, "v_meter_cr")
+    if not (4e-12 < sensor < 6e-12 and 4.4e-12 < reference < 4.6e-12):
+        raise RuntimeError(f"sensor reads CB = {sensor:.4e} F, CR = {reference:.4e} F")
+    plates = capacitance(spice, "vref_src")
+    weights = []
+    for bit in range(measure.TRIM_BITS):
+        spice.run(f"alter v_t{bit} dc={vdd}")
+        weights.append(capacitance(spice, "vref_src") - plates)
+        spice.run(f"alter v_t{bit} dc=0")
+    code, residual = measure.nearest_code(sensor - reference, weights)
+    return sensor, reference, weights, code, residual
+
+
+def first_edge_after(time):
+    return FIRST_EDGE + math.ceil((time - FIRST_EDGE) / TCLK) * TCLK
+
+
+def converting_start(release):
+    """Start of the first converting frame, where rst_int falls."""
+    return first_edge_after(release) + (FRAME * RESET_FRAMES - 1) * TCLK
+
+
+def set_code(spice, code, vdd):
+    for bit in range(measure.TRIM_BITS):
+        spice.run(f"alter v_t{bit} dc={vdd if code >> bit & 1 else 0}")
+
+
+def converter_lines(dc, release, baseline=5e-12, rearm=1.0, top=ROOT / "cells/padchop.spice"):
+    """Deck lines of the whole converter on its board, before the logic that drives it."""
+    return [
+        "padchop whole converter",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells/integrator.spice'}",
+        f".include {top}",
+        f".param cb={baseline} delta_c={dc} t_release={release} t_rearm={rearm}",
+        f".include {ROOT / 'benches/loop.spice'}",
+    ]
+
+
+
+# calibration frames after the reset: (plates move, feedback bit). Frame 0 carries the release
+# of the integrator reset, frames 1 to 4 no plate charge, so the change of OP - ON over each
+# is the injection of its chop phase, and frames 5 to 8 the plate charge with FB low and high.
+CALIBRATION = ((False, 0),) * 5 + ((True, 0), (True, 0), (True, 1), (True, 1))
+# OP - ON is read in clock 15, after both transfers, where the comparator reads it. In clock 1
+# it still reads up to 40% low after the chop swap, until SNS closes onto a summing node.
+SAMPLE_CLOCK = 15.5
+PLATE_CLOCKS = range(3, 10)
+P2_CLOCKS = range(2, 8)
+P1_CLOCKS = range(9, 15)
+STROBE_CLOCK = 15
+
+INTEGRATOR_PLATES = 16
+ANCHOR_PLATES = 22
+
+
+def frame_levels(frame, clock):
+    """Sequencer outputs, as 0 or 1, in one clock of a converting frame."""
+    moves, feedback = CALIBRATION[frame] if frame < len(CALIBRATION) else (False, 0)
+    return {
+        "p1": int(clock in P1_CLOCKS),
+        "p2": int(clock in P2_CLOCKS),
+        "plate": int(moves and clock in PLATE_CLOCKS),
+        "fb": feedback,
+        "chop": frame % 2,
+        "strobe": int(clock == STROBE_CLOCK),
+        "rsti": 0,
+        "valid": 0,
+    }
+
+
+def phase_sources(start, vdd, edge=2e-9):
+    """PWL sources for the *_a nodes of the board: the reset state, whose levels are also the
+    sources' dc values for the AC runs, then the calibration frames from `start`."""
+    reset = {"p1": 0, "p2": 0, "plate": 0, "fb": 0, "chop": 0, "strobe": 0, "rsti": 1, "valid": 0}
+    points = {name: [(0.0, level)] for name, level in reset.items()}
+    for index in range((len(CALIBRATION) + 1) * FRAME):
+        when = start + index * TCLK
+        for name, level in frame_levels(index // FRAME, index % FRAME).items():
+            last = points[name][-1][1]
+            if level != last:
+                points[name] += [(when, last), (when + edge, level)]
+    lines = []
+    for name, wave in points.items():
+        pairs = " ".join(f"{time:.9e} {level * vdd:g}" for time, level in wave)
+        lines.append(f"v_{name}_a {name}_a 0 dc {reset[name] * vdd:g} pwl({pairs})")
+    return lines
+
+
+def calibrate(spice, vdd, release, sensor, reference, weights, code):
+    """CO, CREF + CHR and the integrator from the reset state, then the calibration frames
+    in a transient, in a session of the deck that phase_sources drives."""
+    delta = capacitance(spice, "v_meter_dc")
+    parasitic = capacitance(spice, "v_meter_cp")
+    # plates at B: the sensor plate and CO follow VREF, and CREF with CHR unless FB is set
+    spice.run(f"alter v_plate_a dc={vdd}")
+    spice.run(f"alter v_fb_a dc={vdd}")
+    without_feedback = capacitance(spice, "vref_src")
+    spice.run("alter v_fb_a dc=0")
+    with_feedback = capacitance(spice, "vref_src")
+    spice.run("alter v_plate_a dc=0")
+    integrator = (instance_sum(spice, "xcint1_{}", INTEGRATOR_PLATES)
+                  + instance_sum(spice, "xcint2_{}", INTEGRATOR_PLATES)) / 2
+    anchor = (instance_sum(spice, "xcanchp_{}", ANCHOR_PLATES)
+              + instance_sum(spice, "xcanchn_{}", ANCHOR_PLATES)) / 2
+
+    start = converting_start(release)
+    set_code(spice, code, vdd)
+    # trapezoidal steps stopped at a phase edge in one mismatch sample (timestep too small at
+    # the EXR meter), so the calibration frames integrate with gear
+    spice.run("option method=gear")
+    spice.run("save v(xdut.op) v(xdut.on)")
+    spice.run(f"tran 20n {start + len(CALIBRATION) * FRAME * TCLK:.6e}")
+    spice.run("let integrated = v(xdut.op) - v(xdut.on)")
+    states = []
+    for frame in range(-1, len(CALIBRATION)):
+        when = start + (frame * FRAME + SAMPLE_CLOCK) * TCLK
+        spice.run(f"meas tran state{frame + 1} find integrated at={when:.6e}")
+        states.append(spice.value(f"state{frame + 1}"))
+
+    offset = without_feedback - sensor - delta
+    feedback = with_feedback - without_feedback
+    trimmed = sensor + delta + offset - reference - sum(w for bit, w in enumerate(weights) if code >> bit & 1)
+    found = frame_steps(states, feedback)
+    return found | {
+        "c_sensor": sensor, "c_delta": delta, "c_reference": reference, "c_parasitic": parasitic,
+        "trim_weights": tuple(weights), "code": code, "c_offset": offset, "c_feedback": feedback,
+        "c_integrator": integrator, "c_anchor": anchor, "input_check": found["plate_input"] - trimmed,
+    }
+
+
+def frame_steps(states, feedback):
+    """Injection of each chop phase, the step k per farad, the reset release and the net plate
+    capacitance, from OP - ON before the release and after each calibration frame."""
+    states = [measure.finite(state, f"state {index}") for index, state in enumerate(states)]
+    if len(states) != len(CALIBRATION) + 1:
+        raise measure.MeasureError(f"{len(states)} states, {len(CALIBRATION) + 1} expected")
+    feedback = measure.finite(feedback, "feedback capacitance")
+    if feedback <= 0:
+        raise measure.MeasureError(f"feedback capacitance is not positive: {feedback}")
+    steps = np.diff(states)
+    # frames 1 to 4 alternate chop phases 1 and 0, as do the FB-low and FB-high pairs after them
+    injection = (float(np.mean(steps[2:5:2])), float(np.mean(steps[1:5:2])))
+    scale = float(np.mean(steps[5:7] - steps[7:9])) / feedback
+    if scale <= 0:
+        raise measure.MeasureError(f"the feedback charge moved OP - ON the wrong way ({scale:.3e} V/F)")
+    return {
+        "injection": injection,
+        "scale": scale,
+        "release": float(steps[0]) - injection[0],
+        "plate_input": (float(np.mean(steps[5:7])) - float(np.mean(injection))) / scale,
+    }
+
+
+def preamp_offset(balanced, driven, step):
+    """Input offset from the preamplifier output at zero input and at a differential input `step`."""
+    slope = (measure.finite(driven, "driven output") - measure.finite(balanced, "balanced output")) / step
+    if abs(slope) < 1:
+        raise measure.MeasureError(f"comparator preamplifier gain {slope:.3g} is below 1")
+    return -balanced / slope
+
+
+def plain_deck(folder, bench, name):
+    """A plain bench deck with the corner's header and netlist, its includes made absolute."""
+    text = (ROOT / "benches" / bench).read_text().splitlines()
+    lines = [text[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    for line in text[1:]:
+        found = re.match(r"^\.include\s+(\S+)\s*$", line, flags=re.IGNORECASE)
+        if found and not Path(found.group(1)).is_absolute():
+            line = f".include {(ROOT / 'benches' / found.group(1)).resolve()}"
+        lines.append(line)
+    deck = folder / name
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def printed(lines, names):
+    """Figures printed as 'name = value'; each must appear exactly once."""
+    found = {}
+    for line in lines:
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise measure.MeasureError(f"{match.group(1)} printed twice")
+            found[match.group(1)] = measure.finite(match.group(2), match.group(1))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasureError(f"the deck printed no {', '.join(missing)}")
+    return found
+
+
+def run_plain(folder, bench, names):
+    deck = plain_deck(folder, bench, f"model_{Path(bench).stem}.sp")
+    with open(folder / f"model_{Path(bench).stem}.log", "w") as log:
+        spice = Ngspice(folder, log)
+        lines = spice.run(f"source {deck}")
+        spice.close()
+    return printed(lines, names)
+
+
+def ota_figures(folder):
+    """DC gain under the integrator load, and the noise that SNS samples, at the bias block's current."""
+    gain = run_plain(folder, "ota_ac.sp", ["gain_db"])
+    noise = run_plain(folder, "ota_noise.sp", ["sns_noise_uv", "dm_spot_1hz_nv", "dm_chop_nv"])
+    return gain | noise
+
+
+def comparator_offset(folder, vdd, vcm):
+    """Input offset of the comparator's preamplifier from two operating points; the latch is not included."""
+    deck = folder / "model_comparator.sp"
+    deck.write_text("\n".join([
+        "comparator preamplifier offset",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f"vsupply vdd 0 {vdd}",
+        "xbias vdd 0 ibota ibcmp bias",
+        "xotaref ibota ibota vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        f"vinp inp 0 {vcm}",
+        f"vinn inn 0 {vcm}",
+        "vclk clk 0 0",
+        "xdut vdd 0 ibcmp inp inn clk q qb comparator",
+        ".end", ""]))
+    with open(folder / "model_comparator.log", "w") as log:
+        spice = Ngspice(folder, log)
+        spice.run(f"source {deck}")
+        spice.run("op")
+        balanced = spice.value("v(xdut.pn)") - spice.value("v(xdut.pp)")
+        spice.run(f"alter vinp dc={vcm + 1e-3}")
+        spice.run(f"alter vinn dc={vcm - 1e-3}")
+        spice.run("op")
+        driven = spice.value("v(xdut.pn)") - spice.value("v(xdut.pp)")
+        spice.close()
+    return preamp_offset(balanced, driven, 2e-3)
+
+
+def instance_sum(spice, pattern, count):
+    return sum(spice.value(f"@c.xdut.xintegrator.xfeedback.{pattern.format(index)}.c1[capacitance]")
+               for index in range(count))
+
+
+def converter_figures(folder, vdd):
+    """The whole converter's capacitances and calibration frames, in a deck of its own."""
+    deck = folder / "model_converter.sp"
+    deck.write_text("\n".join(converter_lines(DELTA, RELEASE, baseline=BASELINE)
+                               + phase_sources(converting_start(RELEASE), vdd) + [".end", ""]))
+    with open(folder / "model_converter.log", "w") as log:
+        spice = Ngspice(folder, log)
+        spice.run(f"source {deck}")
+        found = calibrate(spice, vdd, RELEASE, *search_trim(spice, vdd)[:4])
+        spice.close()
+    return found
+
+
+def parameters(converter, ota, offset, vref, temperature):
+    sense = (converter["c_sensor"] + converter["c_delta"] + converter["c_reference"]
+             + sum(converter["trim_weights"]) + converter["c_offset"] + converter["c_feedback"]
+             + converter["c_parasitic"])
+    white = ota["dm_chop_nv"] * 1e-9
+    spot = ota["dm_spot_1hz_nv"] * 1e-9
+    return frame_loop.Parameters.from_mapping({
+        "vref": vref,
+        "temperature": temperature,
+        "c_reference": converter["c_reference"],
+        "trim_weights": converter["trim_weights"],
+        "c_offset": converter["c_offset"],
+        "c_feedback": converter["c_feedback"],
+        "c_sense": sense,
+        "c_integrator": converter["c_integrator"],
+        "c_anchor": converter["c_anchor"],
+        # the calibration frames measure the whole transfer, incomplete settling included
+        "share": converter["scale"] * converter["c_integrator"] / (2 * vref),
+        "settle": 0.0,
+        "ota_gain": 10 ** (ota["gain_db"] / 20),
+        "injection": converter["injection"],
+        "comparator_offset": offset,
+        "sense_noise": ota["sns_noise_uv"] * 1e-6,
+        "flicker_1hz": math.sqrt(max(spot ** 2 - white ** 2, 0.0)),
+    })
+
+

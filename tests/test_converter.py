@@ -1,0 +1,121 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import converter  # noqa: E402
+import measure  # noqa: E402
+
+SCALE = 1.1e11
+FEEDBACK = 0.9e-12
+PLATES = 0.45e-12
+START = 60e-6
+
+
+def calibration_states(injection, release, scale=SCALE, plates=PLATES):
+    """OP - ON before the release and after each calibration frame, from known figures."""
+    states = [0.0]
+    for frame, (moves, feedback) in enumerate(converter.CALIBRATION):
+        step = injection[frame % 2]
+        if frame == 0:
+            step += release
+        if moves:
+            step += scale * (plates - feedback * FEEDBACK)
+        states.append(states[-1] + step)
+    return states
+
+
+def test_frame_steps_read_back_known_figures():
+    found = converter.frame_steps(calibration_states((-7e-5, 2e-5), 3e-4), FEEDBACK)
+    assert found["injection"] == pytest.approx((-7e-5, 2e-5), rel=1e-9)
+    assert found["scale"] == pytest.approx(SCALE, rel=1e-9)
+    assert found["release"] == pytest.approx(3e-4, rel=1e-9)
+    assert found["plate_input"] == pytest.approx(PLATES, rel=1e-9)
+
+
+def test_frame_steps_keep_the_chop_phases_apart_in_both_orders():
+    forward = converter.frame_steps(calibration_states((-7e-5, 2e-5), 0.0), FEEDBACK)
+    backward = converter.frame_steps(calibration_states((2e-5, -7e-5), 0.0), FEEDBACK)
+    assert forward["injection"] == pytest.approx((-7e-5, 2e-5), rel=1e-9)
+    assert backward["injection"] == pytest.approx((2e-5, -7e-5), rel=1e-9)
+
+
+def test_frame_steps_halve_the_scale_for_twice_the_feedback():
+    states = calibration_states((0.0, 0.0), 0.0)
+    assert converter.frame_steps(states, 2 * FEEDBACK)["scale"] == pytest.approx(SCALE / 2, rel=1e-9)
+
+
+def test_frame_steps_refuse_feedback_that_adds_charge():
+    with pytest.raises(measure.MeasureError, match="wrong way"):
+        converter.frame_steps(calibration_states((0.0, 0.0), 0.0, scale=-SCALE), FEEDBACK)
+
+
+def test_frame_steps_refuse_missing_and_garbled_states():
+    states = calibration_states((0.0, 0.0), 0.0)
+    with pytest.raises(measure.MeasureError, match="expected"):
+        converter.frame_steps(states[:-1], FEEDBACK)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        converter.frame_steps(states[:3] + [math.nan] + states[4:], FEEDBACK)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        converter.frame_steps(states, 0.0)
+
+
+def test_preamp_offset_has_the_sign_of_the_input_that_balances_it():
+    # pn falls as INP rises, at a gain of 10
+    assert converter.preamp_offset(0.01, 0.01 - 10 * 2e-3, 2e-3) == pytest.approx(1e-3)
+    assert converter.preamp_offset(-0.01, -0.01 - 10 * 2e-3, 2e-3) == pytest.approx(-1e-3)
+
+
+def test_preamp_offset_refuses_a_dead_preamplifier():
+    with pytest.raises(measure.MeasureError, match="below 1"):
+        converter.preamp_offset(0.01, 0.01 + 1e-4, 2e-3)
+
+
+def test_printed_reads_each_figure_once():
+    lines = ["op sp: output cm 0.75 V", "gain_db = 83.59", "noise", " pm_deg = 68.26 "]
+    assert converter.printed(lines, ["gain_db", "pm_deg"]) == {"gain_db": 83.59, "pm_deg": 68.26}
+
+
+def test_printed_refuses_missing_repeated_and_garbled_figures():
+    with pytest.raises(measure.MeasureError, match="printed no pm_deg"):
+        converter.printed(["gain_db = 83.59"], ["gain_db", "pm_deg"])
+    with pytest.raises(measure.MeasureError, match="twice"):
+        converter.printed(["gain_db = 83.59", "gain_db = 70"], ["gain_db"])
+    with pytest.raises(measure.MeasureError, match="not"):
+        converter.printed(["gain_db = nan"], ["gain_db"])
+
+
+def edges(lines, name, vdd):
+    """(clock of its start, level after it) of each edge of one PWL source."""
+    line = next(line for line in lines if line.startswith(f"v_{name}_a "))
+    numbers = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    return [(round((earlier[0] - START) / converter.TCLK, 3), later[1] / vdd)
+            for earlier, later in zip(points, points[1:]) if later[1] != earlier[1]]
+
+
+def test_phase_sources_clock_the_frame_as_the_sequencer_does():
+    lines = converter.phase_sources(START, 1.8)
+    assert edges(lines, "rsti", 1.8) == [(0.0, 0.0)]
+    p2 = edges(lines, "p2", 1.8)
+    p1 = edges(lines, "p1", 1.8)
+    assert p2[:2] == [(2.0, 1.0), (8.0, 0.0)]
+    assert p1[:2] == [(9.0, 1.0), (15.0, 0.0)]
+    assert edges(lines, "strobe", 1.8)[:2] == [(15.0, 1.0), (16.0, 0.0)]
+    assert edges(lines, "chop", 1.8)[:2] == [(16.0, 1.0), (32.0, 0.0)]
+
+
+def test_phase_sources_move_the_plates_only_in_the_plate_frames():
+    lines = converter.phase_sources(START, 1.8)
+    first = 5 * converter.FRAME
+    assert edges(lines, "plate", 1.8)[:2] == [(first + 3.0, 1.0), (first + 10.0, 0.0)]
+    assert edges(lines, "fb", 1.8) == [(7 * converter.FRAME, 1.0), (9 * converter.FRAME, 0.0)]
+
+
+def test_phase_sources_hold_the_reset_state_for_the_ac_runs():
+    lines = converter.phase_sources(START, 1.8)
+    assert re.search(r"^v_rsti_a rsti_a 0 dc 1\.8 ", next(line for line in lines if "rsti_a" in line))
+    assert all(" dc 0 " in line for line in lines if "rsti_a" not in line)

@@ -26,6 +26,18 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 
 **Overload wind-up.** Code 0 on a 5.5 pF baseline piles up excess charge for 16 decisions, and once the searched code is set the integrator unwinds it one feedback step a frame, so the next 48 decisions gave 0.708 at tt (`overload`). Nothing in the converter sees the code change, so the trim procedure asserts rst_n after a write, and with that pulse the next 48 decisions give 0.500 (`overload_reset`).
 
+## Model
+
+**Integrator read after the chop swap.** The first calibration frames read OP - ON late in clock 1, and the step of a frame came out at 30 mV for 0.45 pF of plate capacitance at tt, 40% short of the 50 mV that the strobe sees. After the chop swap the integrator reads low by about 40% of its state until SNS closes onto a summing node, and the charge is all there again by the end of the first transfer. The model bench reads OP - ON in clock 15, after both transfers, where the comparator reads it.
+
+**Meter on CP.** The meter added to the bench's CP had its positive node on the plate, against the orientation of the other meters, so CP read -1 pF and C_SNS 11.1 pF instead of 13.1 pF. The model's SNDR at tt read about 1 dB high with it. The meter now drives the plate by -1 V like the others.
+
+**Timestep at a phase edge.** In one mismatch sample at tt the calibration transient stopped at P1's closing edge with a timestep too small at the EXR meter, where the sequencer in d_cosim had never stopped. The calibration frames are integrated with gear, which took 68 s for that sample, and the ngspice session now fails on a timestep message at once instead of at the first missing measurement.
+
+## Sequencer flow
+
+**Reset removal before repair.** Before repair the removal checks from rst_n to the counter failed by up to 0.9 ns. The repair after the clock tree, with a hold margin of 0.1 ns, put in three hold buffers, and both corners then end with about 0.11 ns of hold slack (the flow's own extraction).
+
 ## Bias
 
 **Supply sensitivity.** Plain mirrors of L = 2 um moved the outputs 9% over 1.62 to 1.98 V, and L = 8 um only halved that. The outputs are cascoded, with the cascode gate lifted about 0.2 V above the mirror gate by res_high_po units. They now move 0.5% over the supply range.
