@@ -130,9 +130,9 @@ def converter_lines(dc, release, baseline=5e-12, rearm=1.0, top=ROOT / "cells/pa
 
 
 # calibration frames after the reset: (plates move, feedback bit). Frame 0 carries the release
-# of the integrator reset, frames 1 to 4 no plate charge, so the change of OP - ON over each
-# is the injection of its chop phase, and frames 5 to 8 the plate charge with FB low and high.
-CALIBRATION = ((False, 0),) * 5 + ((True, 0), (True, 0), (True, 1), (True, 1))
+# of the integrator reset, frames 1 and 2 no plate charge, so the change of OP - ON over each
+# is the injection of its chop phase, and frames 3 to 6 the plate charge with FB low and high.
+CALIBRATION = ((False, 0),) * 3 + ((True, 0), (True, 0), (True, 1), (True, 1))
 # OP - ON is read in clock 15, after both transfers, where the comparator reads it. In clock 1
 # it still reads up to 40% low after the chop swap, until SNS closes onto a summing node.
 SAMPLE_CLOCK = 15.5
@@ -230,16 +230,16 @@ def frame_steps(states, feedback):
     if feedback <= 0:
         raise measure.MeasureError(f"feedback capacitance is not positive: {feedback}")
     steps = np.diff(states)
-    # frames 1 to 4 alternate chop phases 1 and 0, as do the FB-low and FB-high pairs after them
-    injection = (float(np.mean(steps[2:5:2])), float(np.mean(steps[1:5:2])))
-    scale = float(np.mean(steps[5:7] - steps[7:9])) / feedback
+    # frames 1 and 2 are in chop phases 1 and 0, as are the FB-low and FB-high pairs after them
+    injection = (float(steps[2]), float(steps[1]))
+    scale = float(np.mean(steps[3:5] - steps[5:7])) / feedback
     if scale <= 0:
         raise measure.MeasureError(f"the feedback charge moved OP - ON the wrong way ({scale:.3e} V/F)")
     return {
         "injection": injection,
         "scale": scale,
         "release": float(steps[0]) - injection[0],
-        "plate_input": (float(np.mean(steps[5:7])) - float(np.mean(injection))) / scale,
+        "plate_input": (float(np.mean(steps[3:5])) - float(np.mean(injection))) / scale,
     }
 
 
@@ -289,11 +289,12 @@ def run_plain(folder, bench, names):
     return printed(lines, names)
 
 
-def ota_figures(folder):
+def ota_figures(folder, noise=True):
     """DC gain under the integrator load, and the noise that SNS samples, at the bias block's current."""
-    gain = run_plain(folder, "ota_ac.sp", ["gain_db"])
-    noise = run_plain(folder, "ota_noise.sp", ["sns_noise_uv", "dm_spot_1hz_nv", "dm_chop_nv"])
-    return gain | noise
+    found = run_plain(folder, "ota_ac.sp", ["gain_db"])
+    if noise:
+        found |= run_plain(folder, "ota_noise.sp", ["sns_noise_uv", "dm_spot_1hz_nv", "dm_chop_nv"])
+    return found
 
 
 def comparator_offset(folder, vdd, vcm):
@@ -342,12 +343,13 @@ def converter_figures(folder, vdd):
     return found
 
 
-def parameters(converter, ota, offset, vref, temperature):
+def parameters(converter, ota, offset, vref, temperature, noise=True):
+    """The frame model's parameters; without noise the OTA's noise figures are not needed."""
     sense = (converter["c_sensor"] + converter["c_delta"] + converter["c_reference"]
              + sum(converter["trim_weights"]) + converter["c_offset"] + converter["c_feedback"]
              + converter["c_parasitic"])
-    white = ota["dm_chop_nv"] * 1e-9
-    spot = ota["dm_spot_1hz_nv"] * 1e-9
+    white = ota["dm_chop_nv"] * 1e-9 if noise else 0.0
+    spot = ota["dm_spot_1hz_nv"] * 1e-9 if noise else 0.0
     return frame_loop.Parameters.from_mapping({
         "vref": vref,
         "temperature": temperature,
@@ -364,7 +366,7 @@ def parameters(converter, ota, offset, vref, temperature):
         "ota_gain": 10 ** (ota["gain_db"] / 20),
         "injection": converter["injection"],
         "comparator_offset": offset,
-        "sense_noise": ota["sns_noise_uv"] * 1e-6,
+        "sense_noise": ota["sns_noise_uv"] * 1e-6 if noise else 0.0,
         "flicker_1hz": math.sqrt(max(spot ** 2 - white ** 2, 0.0)),
     })
 

@@ -102,8 +102,9 @@ def searched(folder, deck, vdd, release=None):
 def model_decisions(folder, vdd, blocks):
     """The frame model's decisions over the same frames from the same start, noiseless, with
     the capacitances and calibration frames of this run and the OTA's gain at this corner."""
-    model = parameters(blocks, ota_figures(folder), comparator_offset(folder, vdd, float(os.environ["SIGNOFF_VCM"])),
-                       float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+    model = parameters(blocks, ota_figures(folder, noise=False),
+                       comparator_offset(folder, vdd, float(os.environ["SIGNOFF_VCM"])),
+                       float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15, noise=False)
     return frame_loop.run(model, blocks["c_sensor"], blocks["code"], blocks["c_delta"], DECISIONS + 1,
                           start=blocks["release"])[1:]
 
@@ -122,9 +123,11 @@ def convert(folder, vdd, dc, release, leak):
     converting = converting_start(release)
     stop = converting + (DECISIONS + 1) * FRAME * TCLK + 2 * TCLK
 
-    # the leakage case is not modelled, so it skips the calibration frames
+    # the model's agreement is held at the corners alone, so the leakage case and the
+    # mismatch samples skip the calibration frames
+    calibrated = leak is None and not os.environ.get("SIGNOFF_SEED")
     drawn, (sensor, reference, weights, code, residual), blocks = searched(
-        folder, search, vdd, release=None if leak else release)
+        folder, search, vdd, release=release if calibrated else None)
 
     with open(folder / "transient.log", "w") as log:
         spice = transient_session(folder, transient, drawn, log)

@@ -64,6 +64,7 @@ def main():
         worst = min(worst, sndr)
     print(f"sndr_db = {worst:.2f}")
     code = model_figures.searched_code(model, converter.BASELINE)
+    print(f"sndr_noiseless_db = {model_figures.sndr_db(model, converter.BASELINE, code, SEED, noise=False):.2f}")
     print(f"chop_gain_db = {model_figures.chop_gain_db(model, converter.BASELINE, code, SEED):.2f}")
 
     # output spectrum of the full-span sine, for the datasheet

@@ -110,9 +110,9 @@ def test_phase_sources_clock_the_frame_as_the_sequencer_does():
 
 def test_phase_sources_move_the_plates_only_in_the_plate_frames():
     lines = converter.phase_sources(START, 1.8)
-    first = 5 * converter.FRAME
+    first = 3 * converter.FRAME
     assert edges(lines, "plate", 1.8)[:2] == [(first + 3.0, 1.0), (first + 10.0, 0.0)]
-    assert edges(lines, "fb", 1.8) == [(7 * converter.FRAME, 1.0), (9 * converter.FRAME, 0.0)]
+    assert edges(lines, "fb", 1.8) == [(5 * converter.FRAME, 1.0), (7 * converter.FRAME, 0.0)]
 
 
 def test_phase_sources_hold_the_reset_state_for_the_ac_runs():

@@ -127,7 +127,7 @@ Mismatch at the extremes (`make mismatch` on the same commit, `doc/mismatch.md`)
 
 ## Tools and tests
 
-The project needs the `signoff` sign-off command, ngspice 45 with its d_cosim co-simulation of Icarus Verilog, Icarus Verilog 13, Yosys with read_slang, KLayout's Python module (in `$PYTHON_EXE`), and Python 3 with pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` sign-off command, ngspice 45 with its d_cosim co-simulation of Icarus Verilog, Icarus Verilog 13, Yosys with read_slang, the OpenROAD flow scripts (at `$FLOW_HOME`) with OpenROAD and OpenSTA, Magic and netgen, KLayout's Python module (in `$PYTHON_EXE`), and Python 3 with pytest, numpy and matplotlib. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -135,7 +135,14 @@ The project needs the `signoff` sign-off command, ngspice 45 with its d_cosim co
 | `make test` | builds the RTL and the OTA layout, runs the unit tests, then `signoff run` on `signoff/padchop.toml` and `signoff/ota.toml` |
 | `make layout` | the OTA core's GDS under `build/layout/` |
 | `make logic` | the sequencer's self-checking testbench in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, under `build/flow/` |
 | `make crossings` | outside CI: each block's shortest bench at the corner crossings and the loop at ff, 85 C, 1.62 V, tabled in `build/crossings/crossings.md` |
 | `make mismatch` | outside CI: loop density, comparator offset, bias start-up and OTA offset with mismatch at ss_cold and ff_hot, tabled in `build/mismatch/mismatch.md` |
+| `make transfer` | outside CI: the whole converter at tt at dC of 0, 0.05, 0.1, 0.2, 0.25 and 0.3 pF, under `build/transfer/` |
+| `make plots` | the datasheet's curves in `doc/` from the last `signoff run signoff/padchop.toml` and `make transfer` |
 
-The loop bench (`benches/loop.py`) sizes the bench sensor at each corner from the kit's MIM parameters, so the sensor keeps its stated capacitance while the on-chip capacitors move. It then searches the trim code in AC runs in the reset state, picks the nearest code over all 128, and runs the transient with the sequencer in d_cosim.
+The loop bench (`benches/loop.py`) sizes the bench sensor at each corner from the kit's MIM parameters, so the sensor keeps its stated capacitance while the on-chip capacitors move. It then searches the trim code in AC runs in the reset state, picks the nearest code over all 128, and runs the transient with the sequencer in d_cosim. At each corner it also clocks the model's calibration frames in the session of its search and compares the model's 48 decisions with the transistors'.
+
+The model of errors and noise (`benches/frame_loop.py`, `benches/model_figures.py`, run by `benches/model.py`) steps the loop frame by frame with parameters measured at its own corner and sample. Its equations, parameters and figures are in `doc/model.md`.
+
+The flow bench (`benches/flow.sh`) runs the stock OpenROAD flow on the sequencer with the configuration in `flow/`, then times the routed netlist in OpenSTA at the slow and the fast corner, one corner a session, with a 5% derate.

@@ -40,12 +40,12 @@ Each run of the model bench simulates the blocks through the corner's header and
 | CO, CREF + CHR | the same AC runs with PLATE set, with FB high and then low |
 | CINT, CK | the capacitances of the integrator's MIM instances at the corner and sample |
 | C_SNS | the sum of CB, dC, CR, the whole trim array, CO, CREF, CHR and CP (switch and wire capacitance of about 0.1 pF left out) |
-| k, q_inj, x_rel | a transient of the whole converter in the same session: the reset, then nine frames clocked from the board, OP - ON read in clock 15 of each |
+| k, q_inj, x_rel | a transient of the whole converter in the same session: the reset, then seven frames clocked from the board, OP - ON read in clock 15 of each |
 | A | `benches/ota_ac.sp` in a session of its own, the worst DC gain of its three states |
 | sigma, S_d(1 Hz) | `benches/ota_noise.sp` in a session of its own, `sns_noise_uv`, and the differential spot density at 1 Hz with the white density at 30 kHz taken out |
 | V_cmp | two operating points of the comparator fed by the bias block, at zero and at 2 mV of input (the latch's own offset is not included) |
 
-The calibration frames are, after the frame that carries the reset release, four frames with the plates held (the injection of each chop phase, twice), two with the plates moving and FB low, and two with FB high. The difference between the FB-low and FB-high frames gives k from the measured CREF + CHR, so incomplete settling of the transfers is part of k. The net plate capacitance that the FB-low frames then give agrees with the AC runs within 1 fF. OP - ON is read in clock 15, where the comparator reads it. In clock 1 it still reads up to 40% low after the chop swap, and recovers once SNS closes onto a summing node.
+The calibration frames are, after the frame that carries the reset release, two frames with the plates held (the injection of each chop phase), two with the plates moving and FB low, and two with FB high. The difference between the FB-low and FB-high frames gives k from the measured CREF + CHR, so incomplete settling of the transfers is part of k. The net plate capacitance that the FB-low frames then give agrees with the AC runs within 1 fF. OP - ON is read in clock 15, where the comparator reads it. In clock 1 it still reads up to 40% low after the chop swap, and recovers once SNS closes onto a summing node.
 
 The mismatch runs draw each deck's sample from the same seed, but the OTA decks hold other devices than the whole converter, so the OTA's gain and noise come from a draw of their own. The figures that mismatch moves most (trim weights, CO, CREF, CHR, the injection) come from the whole converter.
 
