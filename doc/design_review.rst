@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again later against the specification. Each finding below was worked as a concrete case. The table gives the case, its severity, the fix in the design and the bench or run that covers it. Rows marked *model* depend on the model of errors and noise, which is not built yet and stands on the pending list.
+The plan was reviewed before design work, and again later against the specification. Each finding below was worked as a concrete case. The table gives the case, its severity, the fix in the design and the bench or run that covers it. Rows marked *model* are covered by the model bench's rows (sndr, sndr_mismatch, baseline_trimmed and baseline_trimmed_mismatch at every corner or with mismatch) and by the loop bench's density_agreement.
 
 First review
 ------------
@@ -61,7 +61,7 @@ Second review
    * - 1
      - The input common mode floats, so a plate charge Q also lifts both summing nodes. With CINT of 5 pF only 2 CINT / (2 CINT + C_SNS) = 0.44 of Q is integrated in a half frame, and the input-referred kT/C noise rises by 1 / sqrt(0.44).
      - high
-     - CINT is 25 pF a side. The transfer bench measures a share of 0.818 at tt (0.454 with 5 pF). The share enters the model's charge equation and noise budget when the model is built.
+     - CINT is 25 pF a side. The transfer bench measures a share of 0.818 at tt (0.454 with 5 pF). The model's calibration frames measure the step of a whole frame on the transistors, so the share enters its charge equation as measured.
      - ``transfer`` (share of the plate charge integrated in one half frame), *model*
    * - 2
      - The bench sensor was made of kit capacitors that shrink with the on-chip ones, which hid a short trim range and loop overload at cap low. A real 5.5 pF baseline against a 4.5 pF CR needs 1.0 pF of trim there.
@@ -176,5 +176,5 @@ A second fresh reviewer read only the specification and the plan with the tie, a
    * - 18
      - The slower differential loop leaves 1.4% of the step at the opening of a transfer at ss (the plan asked for 1e-4), and the charge model's weights assume full settling.
      - low
-     - The residual is linear in the plate charge, so it scales the sensor and reference charge alike. ``transfer`` prints it, and the model takes it.
+     - The residual is linear in the plate charge, so it scales the sensor and reference charge alike. ``transfer`` prints it, and the model's calibration frames measure the step of a whole frame, residual included.
      - ``transfer`` (transfer_settle_pct), *model*

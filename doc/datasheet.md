@@ -97,8 +97,35 @@ VREF may be present while VDD is down. The plate drivers and the trim pass devic
 
 ## Curves
 
-CURVES
+The curves are drawn by `doc/plots.py` (`make plots`) from the run folders of the release run and of `make transfer`.
+
+![Model output spectrum](model_spectrum.png)
+
+The model's output spectrum for a full-span sine at tt, referred to input capacitance. The noise is an estimate from `.noise` and kT/C, and the rise above the band is the first-order noise shaping.
+
+![Transfer curve](transfer_curve.png)
+
+Density against dC at tt: the whole converter on transistors over 48 decisions at each point, the model's 48-decision densities from the parameters that each of those runs measured, and the model's long-run line.
+
+![OTA loop gain](ota_loop_gain.png)
+
+Loop gain of the integrator's differential loop at ss_cold on the extracted OTA core, in the three feedback states.
+
+![Noise budget](noise_budget.png)
+
+The noise budget's in-band terms per corner from `ota_noise` and `ota_ac` (estimates from `.noise`), with the budget's SNDR estimate and the model's SNDR.
+
+![OTA core layout](ota_layout.png)
+
+The OTA core as drawn by `layout/ota.py`, 278.8 by 456.2 um.
 
 ## Limits of what was simulated
 
-LIMITS
+- The OTA core is simulated from its extracted layout, with capacitance only. The bias, excitation, trim and comparator blocks are schematics with junction areas and estimated wire loads, and are not drawn.
+- ngspice has no periodic noise analysis and its devices are silent in transient. Every noise figure is an estimate from `.noise` of the OTA in its loop and from kT/C, put through the model, and the whole-converter transients are noiseless.
+- The whole converter is simulated for 48 decisions at a time. The SNDR, the residual baseline over the baseline range and the chopper's gain come from the model only.
+- The sensor is a bench model of kit MIM capacitors. Its own noise, nonlinearity and leakage are not modelled.
+- The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The crossings of process, supply and temperature and of passives against transistors were run once for each block's shortest bench and for the loop at ff, 85 C, 1.62 V, on an earlier commit with the same circuit (`doc/crossings.md`).
+- Mismatch uses fixed seeds: three samples of the whole converter and eight of the model, the comparator and the bias at tt, and three and eight at ss_cold and ff_hot on an earlier commit (`doc/mismatch.md`).
+- The noise of VCM and VREF, supply rejection, pads and ESD, substrate coupling and ageing are not simulated.
+- The sequencer's slack is the OpenROAD flow's own, on its nominal extraction, timed in OpenSTA at the slow and fast Liberty corners with a 5% derate.
