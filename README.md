@@ -76,46 +76,55 @@ The OTA core is drawn by `layout/ota.py` (klayout.db) and measures 278.8 by 456.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8cda895, and a second run on 4e2a99e gave the same table (the `spec/table.md` of `signoff run signoff/padchop.toml`, and `signoff run signoff/ota.toml`). The OTA core is simulated from its extracted layout, and every other block from its schematic with junction areas and estimated wire loads. The model of errors and noise is not built yet, so its rows print no figure. Noise figures come from `.noise` and are estimates.
+Every figure below comes from `signoff run --release` of `signoff/padchop.toml` and `signoff/ota.toml` on commit fea7fd4, run outside CI (the release run). The OTA core is simulated from its extracted layout, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the frame model with parameters measured on the transistors at the same corner and sample, and their noise is an estimate from `.noise`. The datasheet (`doc/datasheet.md`) ends in the same figures.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Density over 48 decisions at 0.15 pF, typical | 0.46 to 0.54 | 0.500 | tt | extracted OTA, loop |
-| Density, every corner | 0.44 to 0.56 | 0.542 | ff_hot (0.500 at tt and ss_cold) | extracted OTA, loop |
-| Density, typical with mismatch (3 samples) | 0.46 to 0.54 | 0.500 | tt | extracted OTA, loop |
-| Supply current, typical | at most 60 uA | 42.5 uA | tt | extracted OTA, loop |
-| OTA DC gain under the integrator load | at least 70 dB | 83.1 dB | ss_cold | extracted OTA, ota_ac |
-| Differential loop phase margin, worst of three states | at least 60 deg | 68.3 deg | ss_cold, in reset (77.0 at ff_hot) | extracted OTA, ota_ac |
-| CMFB phase margin | at least 45 deg | 91.3 deg | ff_hot | extracted OTA, ota_ac |
-| Bias start-up | at most 20 us | 4.68 us | ss_cold | schematic, startup |
-| Bias start-up with mismatch (8 samples) | at most 20 us | 3.29 us | tt | schematic, startup |
+| SNDR in 10 Hz at OSR 3000, full-span sine | at least 84 dB | 85.89 dB | ss_cold (87.55 at tt, 87.32 at ff_hot) | model |
+| SNDR, typical with mismatch (8 samples) | at least 84 dB | 85.33 dB | tt | model |
+| Residual baseline after trim, 4.5 to 5.5 pF | at most 2% | 1.981% | ss_cold (1.627% at tt, 1.281% at ff_hot) | model |
+| Residual baseline after trim, with mismatch (8 samples) | at most 2% | 1.659% | tt | model |
+| Residual baseline before trim | reported | 333.1 to 333.4% | every corner | model |
+| 1 Hz noise, unchopped over chopped (stretch) | at least 20 dB | 11.8 dB, not met | ff_hot (13.9 at tt, 15.8 at ss_cold) | model |
+| Density over 48 decisions at 0.15 pF, typical | 0.46 to 0.54 | 0.500 | tt | loop |
+| Density, every corner | 0.44 to 0.56 | 0.542 | ff_hot (0.500 at tt and ss_cold) | loop |
+| Density, typical with mismatch (3 samples) | 0.46 to 0.54 | 0.500 | tt | loop |
+| Model density against transistors over the same 48 decisions | at most 4% | 0.0% | every corner | loop with the model |
+| Supply current, typical | at most 60 uA | 42.5 uA | tt | loop |
+| OTA DC gain under the integrator load | at least 70 dB | 83.1 dB | ss_cold | ota_ac |
+| Differential loop phase margin, worst of three states | at least 60 deg | 68.3 deg | ss_cold, in reset (77.0 at ff_hot) | ota_ac |
+| CMFB phase margin | at least 45 deg | 91.3 deg | ff_hot | ota_ac |
+| Bias start-up | at most 20 us | 4.68 us | ss_cold | startup (schematic) |
+| Bias start-up with mismatch (8 samples) | at most 20 us | 3.29 us | tt | startup (schematic) |
 | Sequencer testbench failures and unknown outputs | 0 | 0 and 0 | one run | Icarus, logic |
-| Extracted OTA gain and phase margin (`signoff/ota.toml`) | 70 dB, 60 deg | 83.1 dB, 68.3 deg | ss_cold | extracted OTA, ota_ac |
-| SNDR, baseline after trim, model density agreement | see the specification | not built | | model |
-| Sequencer flow violations and slack | see the specification | not built | | flow |
+| Sequencer routed by the stock OpenROAD flow, violations | 0 | 0 | one run | flow |
+| Sequencer worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.113 and 0.123 ns | one run | flow, the flow's own extraction |
+| Extracted OTA gain and phase margin (`signoff/ota.toml`) | 70 dB, 60 deg | 83.1 dB, 68.3 deg | ss_cold | ota_ac |
 
-The span uses densities 0.33 to 0.67, so the 0.04 window of the density rows is 36 fF of input, 12% of the 0.3 pF span, and one decision in 48 is 18.75 fF. The density rows therefore catch a broken converter, not a gain error of a few percent, which the model's agreement row and its transfer curve will carry.
+Both release runs ended as follows. `signoff/ota.toml` ended SIGNOFF PASS. `signoff/padchop.toml` ended SIGNOFF FAIL, because a release admits no open item and the project's overload_recovery row is a listed miss (below). Its four planted faults were caught: reset_gates_swapped by transfer_share, trim_msb_extra_unit by baseline_trimmed (2.61 to 3.90% against 2%), p1_overlaps_strobe by the sequencer testbench, and well_tie_open by LVS.
+
+The span uses densities 0.33 to 0.67, so the 0.04 window of the density rows is 36 fF of input, 12% of the 0.3 pF span, and one decision in 48 is 18.75 fF. The density rows therefore catch a broken converter, not a gain error of a few percent. The model's agreement row and the transfer curve carry the accuracy: over dC of 0 to 0.3 pF at tt the model's density over the 48 decisions equals the transistors' at all six points (`make transfer` on commit bea9303, the same circuit and benches).
 
 The project's own rows hold the cases of the design reviews on the transistors.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Sense-node noise, `.noise` weighted for the two samples of a frame (an estimate) | at most 27.2 uV | 26.1 uV | ff_hot (21.6 at tt, 17.8 at ss_cold) | extracted OTA, ota_noise |
-| OTA current within 1% before the reset ends | at most 58 us | 12.8 us | ss_cold | extracted OTA, ota_start |
-| Share of the plate charge integrated in one half frame | at least 0.7 | 0.893 | tt | extracted OTA, transfer |
-| Residual baseline after the trim search, baselines 4.5 to 5.5 pF | at most 2% | 1.56% | tt | extracted OTA, trim_span |
-| Sense node against VCM at the end of reset, from either rail | at most 5 mV | 0 mV | every corner | extracted OTA, reset_sense |
-| Summing-node common mode with 1 nA drawn from each summing node | within 20 mV | -1.2 mV | ff_hot | extracted OTA, loop_leak |
-| Density with 1 nA drawn from each summing node | 0.44 to 0.56 | 0.542 | ff_hot | extracted OTA, loop_leak |
-| Comparator wrong decisions at 0.5 mV | 0 | 0 | every corner | schematic, comparator |
-| Comparator offset, 3 sigma of 8 samples | at most 10 mV | 3.3 mV | tt | schematic, comparator |
-| VREF current with VDD stepped from its corner value to 0 V | at most 1 uA | 0.44 uA | ff_hot | extracted OTA, vref_sequence |
-| Density over the 48 decisions after code 0 is replaced by the searched code, with a one-clock rst_n pulse | 0.44 to 0.56 | 0.500 | tt | extracted OTA, overload_reset |
-| The same without the rst_n pulse (a listed miss) | 0.44 to 0.56 | 0.708 | tt | extracted OTA, overload |
+| Sense-node noise, `.noise` weighted for the two samples of a frame (an estimate) | at most 27.2 uV | 26.1 uV | ff_hot (21.6 at tt, 17.8 at ss_cold) | ota_noise |
+| OTA current within 1% before the reset ends | at most 58 us | 12.8 us | ss_cold | ota_start |
+| Share of the plate charge integrated in one half frame | at least 0.7 | 0.893 | tt | transfer |
+| Residual baseline after the trim search on the transistors, baselines 4.5 to 5.5 pF | at most 2% | 1.56% | tt | trim_span |
+| Sense node against VCM at the end of reset, from either rail | at most 5 mV | 0 mV | every corner | reset_sense |
+| Summing-node common mode with 1 nA drawn from each summing node | within 20 mV | -1.2 mV | ff_hot | loop_leak |
+| Density with 1 nA drawn from each summing node | 0.44 to 0.56 | 0.542 | ff_hot | loop_leak |
+| Comparator wrong decisions at 0.5 mV | 0 | 0 | every corner | comparator (schematic) |
+| Comparator offset, 3 sigma of 8 samples | at most 10 mV | 3.3 mV | tt | comparator (schematic) |
+| VREF current with VDD stepped from its corner value to 0 V | at most 1 uA | 0.44 uA | ff_hot | vref_sequence |
+| Density over the 48 decisions after code 0 is replaced by the searched code, with a one-clock rst_n pulse | 0.44 to 0.56 | 0.500 | tt | overload_reset |
+| The same without the rst_n pulse (a listed miss) | 0.44 to 0.56 | 0.708 | tt | overload |
 
-The noise budget in `doc/noise_budget.md` puts these figures together into an SNDR estimate of 86.1 dB at ff_hot, 87.1 dB at tt and 87.8 dB at ss_cold (schematic figures of the same benches, an estimate), against the specification's 84 dB.
+The model's SNDR lies within 0.4 dB of the noise budget's estimate at tt, 1.2 dB above it at ff_hot, where the measured sense-node capacitance is smaller than the budget assumed, and 1.9 dB below it at ss_cold, where the first-order loop's quantisation is tonal. `doc/model.md` gives the comparison.
 
-One whole-converter run (trim search and a transient of about 0.86 ms) took 432 to 485 s of ngspice CPU time on one thread, with seven other runs beside it, and the overload cases about 595 s. The whole `.ci/run` took 18.1 and 18.3 minutes on 8 cores in the two runs.
+In the release run a whole-converter run took 482 to 612 s of ngspice CPU time, and an overload run 644 to 670 s, with seven others beside it. The spec rows took 1210 s and the faults 220 s on 8 cores.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 

@@ -64,3 +64,37 @@ The loop bench measures its parameters in the session of its trim search, so its
 ## Left out
 
 The model has no slewing or settling nonlinearity (the calibration frames are linear in the plate charge to within 1 fF), no comparator noise or latch offset (both are shaped by the loop), no noise on VCM or VREF, and no common-mode leakage, which the project's loop_leak rows hold on the transistors. Its C_SNS holds no switch or wire capacitance.
+
+## Results
+
+The figures below come from `signoff run --release` of `signoff/padchop.toml` on commit fea7fd4, outside CI, with the OTA core from its extracted layout and the other blocks from their schematics. The SNDR and the chopper's gain are estimates, because their noise comes from `.noise`.
+
+| Figure | tt | ss_cold | ff_hot | tt, 8 mismatch samples |
+|---|---|---|---|---|
+| SNDR, worst of baselines 4.5, 5.0 and 5.5 pF | 87.55 dB | 85.89 dB | 87.32 dB | 85.33 to 88.11 dB |
+| SNDR at baselines 4.5, 5.0, 5.5 pF | 89.07, 88.72, 87.55 dB | 85.89, 88.26, 88.22 dB | 88.03, 88.20, 87.32 dB | |
+| SNDR without noise, 5.0 pF | 95.69 dB | 88.49 dB | 95.15 dB | |
+| Residual baseline after trim | 1.627% | 1.981% | 1.281% | 1.633 to 1.659% |
+| Residual baseline at code 0 | 333.1% | 333.3% | 333.4% | |
+| 1 Hz noise, unchopped over chopped | 13.9 dB | 15.8 dB | 11.8 dB | |
+| Density gap over 48 decisions (loop bench) | 0.0% | 0.0% | 0.0% | |
+| C_SNS | 13.10 pF | 13.52 pF | 12.72 pF | |
+| k CINT / (2 VREF), the integrated share of a frame | 0.940 | 0.938 | 0.938 | |
+| Static offset q_inj / k | -0.56 fF | -0.25 fF | 0.16 fF | |
+| Leak per frame | 3.5e-5 | 3.4e-5 | 4.9e-5 | |
+
+The net plate capacitance that the calibration frames measure agrees with the AC runs within 0.7 fF at every corner. Across the span (`make transfer` at tt on commit bea9303, the same circuit and benches) the model's density over the 48 decisions equals the transistors' at all six points from dC = 0 to 0.3 pF.
+
+### Against the noise budget
+
+The noise budget (`doc/noise_budget.md`) estimated the SNDR from the sense-node noise and the OTA gain with white quantisation noise and C_SNS of 14 pF. Its figures below are those of its own page. Recomputed from this run's sense-node noise and gain it gives 87.1, 87.8 and 86.2 dB, as the datasheet's noise-budget plot shows.
+
+| Corner | Budget | Model | Difference | Reason |
+|---|---|---|---|---|
+| tt | 87.1 dB | 87.55 dB | +0.4 dB | |
+| ss_cold | 87.8 dB | 85.89 dB | -1.9 dB | The first-order loop's quantisation is tonal at this corner's ratios, which the budget counted as white noise. Without noise the model reaches only 88.5 dB at 5.0 pF, against 95.7 dB at tt, and the worst baseline (4.5 pF) reads 85.9 dB with noise while 5.0 and 5.5 pF read 88.3 and 88.2 dB. |
+| ff_hot | 86.1 dB | 87.32 dB | +1.2 dB | The measured C_SNS is 12.7 pF at cap low against the budget's 14 pF, which lowers the openings' term by 0.8 dB and the tie's by 0.4 dB. The model's band also counts 80 of the 87 bins below 10 Hz (bins 0 to 2 hold dc and the signal takes 5), which reads white noise 0.4 dB lower. |
+
+### Chopper gain at 1 Hz
+
+The stretch row asks for the input-referred noise at 1 Hz to be at least 20 dB below the same circuit unchopped, and the model gives 11.8 to 15.8 dB. Unchopped, the OTA's differential flicker adds w_open 2 C_SNS S_d(1 Hz)^(1/2) / VREF, about 5.8 aF/sqrt(Hz) at tt, to a white floor of about 1.1 aF/sqrt(Hz) from the tie's kT/C and the openings' sampled OTA noise, which chopping leaves in place. The ratio is therefore set by how far the OTA's flicker at 1 Hz rises above the converter's white floor, and the large input pair that keeps the OTA's flicker low also keeps that ratio near 14 dB. The kT/C part of the floor belongs to the sensor's capacitance and cannot be lowered, so the row would be reached by a noisier OTA rather than a better converter, and it stays unmet.

@@ -1,6 +1,6 @@
 # Noise budget
 
-The converter's in-band noise is referred to the input capacitance and compared with a full-span sine of 0.3 pF peak to peak (106 fF rms) in the 10 Hz band at OSR 3000. The figures below are estimates from the schematic, because ngspice has no periodic noise analysis and its devices are silent in transient. They come from `signoff sim signoff/padchop.toml ota_noise` and `ota_ac` at each corner on the commit that introduced this page, put through `benches/noise_budget.py`. The model of errors and noise will replace this estimate once it is built.
+The converter's in-band noise is referred to the input capacitance and compared with a full-span sine of 0.3 pF peak to peak (106 fF rms) in the 10 Hz band at OSR 3000. The figures below are estimates from the schematic, because ngspice has no periodic noise analysis and its devices are silent in transient. They come from `signoff sim signoff/padchop.toml ota_noise` and `ota_ac` at each corner on the commit that introduced this page, put through `benches/noise_budget.py`. The model of errors and noise (`doc/model.md`) now gives the SNDR from the same figures with the loop itself, and compares it with this budget.
 
 ## Terms
 
@@ -22,7 +22,7 @@ The budget takes C_SNS = 14 pF (a 5.5 pF baseline with the whole trim array), CI
 | ss_cold, -20 C | 18.0 uV | 83.2 dB | 2.43 aF | 1.90 aF | 3.03 aF | 4.32 aF | 87.8 dB |
 | ff_hot, 85 C | 26.4 uV | 81.4 dB | 3.56 aF | 2.26 aF | 3.10 aF | 5.24 aF | 86.1 dB |
 
-The target is 86 dB at every corner, 2 dB above the specification's 84 dB for what the model will add (chopper residue, injection, tones, mismatch). The project's row sense_noise holds sigma to 27.2 uV at every corner, which is the figure that leaves 86.0 dB at ff_hot.
+The target is 86 dB at every corner, 2 dB above the specification's 84 dB for what the model adds (chopper residue, injection, tones, mismatch). The project's row sense_noise holds sigma to 27.2 uV at every corner, which is the figure that leaves 86.0 dB at ff_hot.
 
 About a third of sigma's power at ff_hot is the transfer switch's own kT/C, which no change to the OTA removes. The remainder is split between the second stage and nulling resistor (above the loop's crossover) and the CMFB amplifier, tail and first-stage loads (below the CMFB bandwidth of about 0.1 MHz).
 
