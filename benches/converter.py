@@ -128,7 +128,6 @@ def converter_lines(dc, release, baseline=5e-12, rearm=1.0, top=ROOT / "cells/pa
     ]
 
 
-
 # calibration frames after the reset: (plates move, feedback bit). Frame 0 carries the release
 # of the integrator reset, frames 1 and 2 no plate charge, so the change of OP - ON over each
 # is the injection of its chop phase, and frames 3 to 6 the plate charge with FB low and high.

@@ -124,7 +124,7 @@ The project's own rows hold the cases of the design reviews on the transistors.
 
 The model's SNDR lies within 0.4 dB of the noise budget's estimate at tt, 1.2 dB above it at ff_hot, where the measured sense-node capacitance is smaller than the budget assumed, and 1.9 dB below it at ss_cold, where the first-order loop's quantisation is tonal. `doc/model.md` gives the comparison.
 
-In the release run a whole-converter run took 482 to 612 s of ngspice CPU time, and an overload run 644 to 670 s, with seven others beside it. The spec rows took 1210 s and the faults 220 s on 8 cores.
+In the release run a whole-converter run took 482 to 612 s of ngspice CPU time, and an overload run 644 to 670 s, with seven others beside it. The spec rows took 1210 s and the faults 220 s on 8 cores, and the whole `.ci/run` took 25.3 minutes on a clean clone of commit 10c86fb, with the same spec table.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
