@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import converter  # noqa: E402
+import measure  # noqa: E402
 import noise_budget  # noqa: E402
 
 CORNER_TEMPERATURES = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}
@@ -110,18 +112,11 @@ def read_loop_gain(path):
 
 def read_figure(path, name):
     """Value of the one line 'name = value' in a bench log."""
-    pattern = re.compile(rf"\s*{re.escape(name)}\s*=(.*)")
-    found = []
-    for number, line in enumerate(_lines(path), 1):
-        match = pattern.fullmatch(line)
-        if match:
-            found.append((number, match.group(1).strip()))
-    if not found:
-        raise PlotError(f"{path}: no line '{name} = ...'")
-    if len(found) > 1:
-        raise PlotError(f"{path}: {len(found)} lines '{name} = ...', lines {[number for number, _ in found]}")
-    number, text = found[0]
-    return _number(text, f"{path}:{number}")
+    lines = _lines(path)
+    try:
+        return converter.printed(lines, [name])[name]
+    except measure.MeasureError as error:
+        raise PlotError(f"{path}: {error}") from None
 
 
 def transfer_dc(name):
