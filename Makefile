@@ -6,12 +6,12 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all loop build rtl layout unit test signoff logic flow crossings mismatch transfer plots clean
+.PHONY: all loop build rtl layout unit test signoff logic flow crossings mismatch transfer sweep plots clean
 
 all: loop
 
 # whole converter at the typical corner, 48 decisions at 0.15 pF
-loop:
+loop: layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0
 
 build: rtl layout
@@ -53,15 +53,19 @@ signoff:
 test: build unit signoff
 
 # outside CI: block benches at the corner crossings, and mismatch at the extremes, tabled under build/
-crossings:
+crossings: layout
 	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash crossings/run.sh crossings
 
-mismatch:
+mismatch: layout
 	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash crossings/run.sh mismatch
 
 # outside CI: the whole converter at dC of 0 to 0.3 pF at tt, for the transfer curve
-transfer:
+transfer: layout
 	SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash crossings/run.sh transfer
+
+# outside CI: the denser SNDR sweep from the model parameters of the last signoff run
+sweep:
+	$(PYTHON) benches/sweep.py $(foreach corner,tt ss_cold ff_hot,build/signoff/padchop/spec/model/$(corner)/model_parameters.json)
 
 # datasheet curves from the last signoff run and make transfer, into doc/
 plots:

@@ -142,11 +142,12 @@ STROBE_CLOCK = 15
 
 INTEGRATOR_PLATES = 16
 ANCHOR_PLATES = 22
+DITHER_BITS = frame_loop.DITHER_BITS
 
 
-def frame_levels(frame, clock):
-    """Sequencer outputs, as 0 or 1, in one clock of a converting frame."""
-    moves, feedback = CALIBRATION[frame] if frame < len(CALIBRATION) else (False, 0)
+def frame_levels(frame, clock, schedule=CALIBRATION):
+    """Sequencer outputs, as 0 or 1, in one clock of a converting frame of `schedule`."""
+    moves, feedback = schedule[frame] if frame < len(schedule) else (False, 0)
     return {
         "p1": int(clock in P1_CLOCKS),
         "p2": int(clock in P2_CLOCKS),
@@ -156,17 +157,21 @@ def frame_levels(frame, clock):
         "strobe": int(clock == STROBE_CLOCK),
         "rsti": 0,
         "valid": 0,
+        "d0": 0,
+        "d1": 0,
+        "d2": 0,
     }
 
 
-def phase_sources(start, vdd, edge=2e-9):
+def phase_sources(start, vdd, edge=2e-9, schedule=CALIBRATION):
     """PWL sources for the *_a nodes of the board: the reset state, whose levels are also the
-    sources' dc values for the AC runs, then the calibration frames from `start`."""
-    reset = {"p1": 0, "p2": 0, "plate": 0, "fb": 0, "chop": 0, "strobe": 0, "rsti": 1, "valid": 0}
+    sources' dc values for the AC runs, then the frames of `schedule` from `start`."""
+    reset = {"p1": 0, "p2": 0, "plate": 0, "fb": 0, "chop": 0, "strobe": 0, "rsti": 1, "valid": 0,
+             "d0": 0, "d1": 0, "d2": 0}
     points = {name: [(0.0, level)] for name, level in reset.items()}
-    for index in range((len(CALIBRATION) + 1) * FRAME):
+    for index in range((len(schedule) + 1) * FRAME):
         when = start + index * TCLK
-        for name, level in frame_levels(index // FRAME, index % FRAME).items():
+        for name, level in frame_levels(index // FRAME, index % FRAME, schedule).items():
             last = points[name][-1][1]
             if level != last:
                 points[name] += [(when, last), (when + edge, level)]
@@ -189,6 +194,13 @@ def calibrate(spice, vdd, release, sensor, reference, weights, code):
     spice.run("alter v_fb_a dc=0")
     with_feedback = capacitance(spice, "vref_src")
     spice.run("alter v_plate_a dc=0")
+    # dither plates, each bit set in turn from the reset state
+    resting = capacitance(spice, "vref_src")
+    dither = []
+    for bit in range(DITHER_BITS):
+        spice.run(f"alter v_d{bit}_a dc={vdd}")
+        dither.append(capacitance(spice, "vref_src") - resting)
+        spice.run(f"alter v_d{bit}_a dc=0")
     integrator = (instance_sum(spice, "xcint1_{}", INTEGRATOR_PLATES)
                   + instance_sum(spice, "xcint2_{}", INTEGRATOR_PLATES)) / 2
     anchor = (instance_sum(spice, "xcanchp_{}", ANCHOR_PLATES)
@@ -216,6 +228,7 @@ def calibrate(spice, vdd, release, sensor, reference, weights, code):
         "c_sensor": sensor, "c_delta": delta, "c_reference": reference, "c_parasitic": parasitic,
         "trim_weights": tuple(weights), "code": code, "c_offset": offset, "c_feedback": feedback,
         "c_integrator": integrator, "c_anchor": anchor, "input_check": found["plate_input"] - trimmed,
+        "dither_plates": tuple(dither),
     }
 
 
@@ -342,13 +355,21 @@ def converter_figures(folder, vdd):
     return found
 
 
-def parameters(converter, ota, offset, vref, temperature, noise=True):
-    """The frame model's parameters; without noise the OTA's noise figures are not needed."""
+def parameters(converter, ota, offset, vref, temperature, noise=True, references=(0.0, 0.0), branches=None):
+    """The frame model's parameters; without noise the OTA's noise figures are not needed.
+
+    references holds the sampled noise of VREF and VCM (V rms), and branches the deviations of the
+    measured frame steps from the straight step (low, high, origin), straight when None."""
+    dither = converter["dither_plates"]
+    trimmed = sum(weight for bit, weight in enumerate(converter["trim_weights"]) if converter["code"] >> bit & 1)
     sense = (converter["c_sensor"] + converter["c_delta"] + converter["c_reference"]
              + sum(converter["trim_weights"]) + converter["c_offset"] + converter["c_feedback"]
-             + converter["c_parasitic"])
+             + converter["c_parasitic"] + sum(dither))
+    plates = (converter["c_sensor"] + converter["c_delta"] + converter["c_offset"] + converter["c_reference"]
+              + trimmed + converter["c_feedback"] + sum(dither))
     white = ota["dm_chop_nv"] * 1e-9 if noise else 0.0
     spot = ota["dm_spot_1hz_nv"] * 1e-9 if noise else 0.0
+    low, high, origin = branches if branches is not None else ((0.0,) * 3, (0.0,) * 3, 0.0)
     return frame_loop.Parameters.from_mapping({
         "vref": vref,
         "temperature": temperature,
@@ -367,6 +388,12 @@ def parameters(converter, ota, offset, vref, temperature, noise=True):
         "comparator_offset": offset,
         "sense_noise": ota["sns_noise_uv"] * 1e-6 if noise else 0.0,
         "flicker_1hz": math.sqrt(max(spot ** 2 - white ** 2, 0.0)),
+        "vref_noise": references[0] if noise else 0.0,
+        "vcm_noise": references[1] if noise else 0.0,
+        "c_plates": plates,
+        # a dither plate moves only while SNS sits on SP, so half its charge is differential
+        "dither_weights": tuple(plate / 2 for plate in dither),
+        "branch_low": low,
+        "branch_high": high,
+        "branch_origin": origin,
     })
-
-

@@ -18,9 +18,33 @@ FRAME_CLOCKS = 16
 FRAME_RATE = CLOCK / FRAME_CLOCKS
 TRIM_BITS = measure.TRIM_BITS
 CHOP_PHASES = 2
+BRANCH_TERMS = 3
+
+# dither sequence of the sequencer: x^23 + x^18 + 1, stepped three times a converting frame
+DITHER_BITS = 3
+LFSR_WIDTH = 23
+LFSR_TAPS = (22, 17)
+LFSR_SEED = 0x5A5A5A
+LFSR_STEPS = 3
+
+# a run of equal decisions this long restarts the integrator reset
+OVERLOAD_RUN = 8
+
+
+def longest_run(bits):
+    """Longest run of equal values in one record of bits."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) == 0:
+        raise ModelError(f"expected one record of bits, got shape {bits.shape}")
+    if not np.isin(bits, (0, 1)).all():
+        raise ModelError("record holds a value that is not a bit")
+    changes = np.flatnonzero(np.diff(bits))
+    return int(np.diff(np.concatenate(([-1], changes, [len(bits) - 1]))).max())
+
+BLOCK = 4096
 
 POSITIVE = ("vref", "temperature", "c_reference", "c_offset", "c_feedback", "c_sense", "c_integrator")
-NOT_NEGATIVE = ("c_anchor", "sense_noise", "flicker_1hz")
+NOT_NEGATIVE = ("c_anchor", "sense_noise", "flicker_1hz", "vref_noise", "vcm_noise")
 
 
 class ModelError(ValueError):
@@ -46,6 +70,10 @@ def numbers(values, count, what):
     return tuple(number(value, f"{what}[{index}]") for index, value in enumerate(values))
 
 
+COUNTS = {"trim_weights": TRIM_BITS, "injection": CHOP_PHASES, "dither_weights": DITHER_BITS,
+          "branch_low": BRANCH_TERMS, "branch_high": BRANCH_TERMS}
+
+
 @dataclasses.dataclass(frozen=True)
 class Parameters:
     vref: float
@@ -64,14 +92,19 @@ class Parameters:
     comparator_offset: float
     sense_noise: float
     flicker_1hz: float
+    vref_noise: float
+    vcm_noise: float
+    c_plates: float
+    dither_weights: tuple
+    branch_low: tuple
+    branch_high: tuple
+    branch_origin: float
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
-            if field.name == "trim_weights":
-                value = numbers(value, TRIM_BITS, field.name)
-            elif field.name == "injection":
-                value = numbers(value, CHOP_PHASES, field.name)
+            if field.name in COUNTS:
+                value = numbers(value, COUNTS[field.name], field.name)
             else:
                 value = number(value, field.name)
             object.__setattr__(self, field.name, value)
@@ -85,6 +118,11 @@ class Parameters:
         for bit, weight in enumerate(self.trim_weights):
             if weight <= 0:
                 raise ModelError(f"trim_weights[{bit}] must be positive: {weight!r}")
+        for bit, weight in enumerate(self.dither_weights):
+            if weight < 0:
+                raise ModelError(f"dither_weights[{bit}] must not be negative: {weight!r}")
+        if self.c_plates < 0:
+            raise ModelError(f"c_plates must not be negative: {self.c_plates!r}")
         if not 0 < self.share <= 1:
             raise ModelError(f"share must lie in (0, 1]: {self.share!r}")
         if not 0 <= self.settle < 1:
@@ -160,6 +198,30 @@ def chop_phases(frames, chopped):
     return np.zeros(frames, dtype=int)
 
 
+def dither_codes(frames):
+    """Dither bits D2..D0 of the converting frames 0 .. frames-1, as the sequencer sets them in clock 3."""
+    frames = positive_count(frames, "frame count")
+    mask = (1 << LFSR_WIDTH) - 1
+    high, low = LFSR_TAPS
+    state = LFSR_SEED
+    codes = np.empty(frames, dtype=np.int64)
+    for frame in range(frames):
+        for _ in range(LFSR_STEPS):
+            state = ((state << 1) | ((state >> high ^ state >> low) & 1)) & mask
+        codes[frame] = state & ((1 << DITHER_BITS) - 1)
+    return codes
+
+
+def dither_charge(parameters, frames):
+    """D(n) - D(n-1) for each frame (F): the plates move only while SNS sits on SP, from the level
+    of the frame before, and they rest at code 0 through the reset."""
+    codes = dither_codes(frames)
+    level = np.zeros(frames)
+    for bit, weight in enumerate(parameters.dither_weights):
+        level += weight * (codes >> bit & 1)
+    return np.diff(level, prepend=0.0)
+
+
 def flicker_noise(count, density_1hz, rng, rate=FRAME_RATE):
     """`count` samples of a process with the one-sided density density_1hz^2 (1 Hz / f), none at dc.
 
@@ -176,26 +238,103 @@ def flicker_noise(count, density_1hz, rng, rate=FRAME_RATE):
     return np.fft.irfft(spectrum * shape, count)
 
 
-def frame_noise(parameters, frames, chopped, rng):
-    """nu_n, the input-referred noise of each frame (F)."""
-    p = parameters
-    tie_weight, opening_weight = noise_budget.sample_weights(p.c_sense, p.c_anchor, p.c_integrator)
-    white = rng.standard_normal((4, frames))
-    flicker = flicker_noise(frames, p.flicker_1hz, rng)
-    sign = 1 - 2 * chop_phases(frames, chopped)
+def noise_scales(parameters):
+    """(white, flicker): the input-referred noise of a frame (F) is white g_n + flicker s_n f_n,
+    with g_n a unit normal sample, f_n a flicker sample of 1 V/sqrt(Hz) at 1 Hz and s_n the chop sign.
 
-    # the two openings see +d and -d on opposite summing nodes, so they add
-    opening = p.sense_noise * (white[0] - white[1]) + 2 * sign * flicker
-    tie = math.sqrt(BOLTZMANN * p.temperature / p.c_sense) * (white[2] - white[3])
-    return p.c_sense / p.vref * (opening_weight * opening + tie_weight * tie)
+    Each frame takes two openings (the sense-node noise, and VCM as the summing nodes pass it),
+    two tie samples (kT/C and VCM) and four VREF samples of about half the plate capacitance.
+    The two openings see +d and -d of the differential flicker on opposite summing nodes, so it adds."""
+    p = parameters
+    tie, opening = noise_budget.sample_weights(p.c_sense, p.c_anchor, p.c_integrator)
+    thermal = BOLTZMANN * p.temperature / p.c_sense
+    sense = 2 * (p.c_sense / p.vref) ** 2 * (opening ** 2 * (p.sense_noise ** 2 + p.vcm_noise ** 2)
+                                            + tie ** 2 * (thermal + p.vcm_noise ** 2))
+    # a VREF sample on half the plates puts (c_plates / 2) v on one summing node, which is
+    # (c_plates / 2) v / (2 VREF) at the input, four times a frame
+    reference = (p.c_plates / 2 / p.vref) ** 2 * p.vref_noise ** 2
+    return math.sqrt(sense + reference), 2 * opening * p.c_sense / p.vref * p.flicker_1hz
+
+
+def noise_record(frames, seed):
+    """(white, flicker) of unit scale for one seed: a unit normal and a 1 Hz-density flicker record."""
+    rng = np.random.default_rng(seed)
+    white = rng.standard_normal(frames)
+    return white, flicker_noise(frames, 1.0, rng)
+
+
+def frame_noise(parameters, frames, chopped, seed):
+    """nu_n, the input-referred noise of each frame (F)."""
+    white, flicker = noise_record(frames, seed)
+    white_scale, flicker_scale = noise_scales(parameters)
+    sign = 1 - 2 * chop_phases(frames, chopped)
+    return white_scale * white + flicker_scale * sign * flicker
+
+
+def branch_steps(parameters, capacitance, phase):
+    """(low, difference): the change of OP - ON over a frame with FB low (V), for the net plate
+    capacitance of each frame and its chop phase, and what FB high adds to it.
+
+    The measured branches add k e_b(C - C0) to the straight step k (C - b (CREF + CHR))."""
+    p = parameters
+    k = p.scale
+    low = k * capacitance + np.asarray(p.injection)[phase]
+    difference = -k * p.c_feedback
+    if any(p.branch_low) or any(p.branch_high):
+        shifted = capacitance - p.branch_origin
+        errors = [offset + shifted * (slope + shifted * curve) for offset, slope, curve in (p.branch_low, p.branch_high)]
+        low += k * errors[0]
+        difference = difference + k * (errors[1] - errors[0])
+    return low, np.broadcast_to(difference, low.shape)
+
+
+def step_cases(blocks, cases, keep, threshold, start=0.0, first_feedback=0):
+    """Decisions of `cases` loops side by side.
+
+    blocks yields (low, difference), each (frames, cases): the change of OP - ON over each frame
+    with FB low, and what FB high adds to it. keep is 1 - lambda, one value or one a case. Returns the bits b_n (frames, cases),
+    with b_0 = first_feedback, and each case's longest run of equal decisions."""
+    keep = np.broadcast_to(np.asarray(keep, dtype=float), (cases,))
+    state = np.full(cases, float(start))
+    bit = np.full(cases, bool(first_feedback))
+    decision = np.empty(cases, dtype=bool)
+    same = np.empty(cases, dtype=bool)
+    run = np.zeros(cases, dtype=np.int64)
+    longest = np.zeros(cases, dtype=np.int64)
+    chunks = []
+    for low, difference in blocks:
+        bits = np.empty(low.shape, dtype=np.int8)
+        for frame in range(low.shape[0]):
+            bits[frame] = bit
+            state *= keep
+            state += low[frame]
+            np.add(state, difference[frame], out=state, where=bit)
+            np.greater(state, threshold, out=decision)
+            np.equal(decision, bit, out=same)
+            run *= same
+            run += 1
+            np.maximum(longest, run, out=longest)
+            bit, decision = decision, bit
+        chunks.append(bits)
+    # the first decision has nothing before it to repeat
+    return np.concatenate(chunks), longest
+
+
+def frame_blocks(capacitance, phase, parameters, block=BLOCK):
+    """(low, high) blocks of one capacitance record (frames,) and its chop phases."""
+    capacitance = np.asarray(capacitance, dtype=float)[:, None]
+    phase = np.asarray(phase)[:, None]
+    for begin in range(0, capacitance.shape[0], block):
+        yield branch_steps(parameters, capacitance[begin:begin + block], phase[begin:begin + block])
 
 
 def run(parameters, baseline, code, delta, frames, chopped=True, noise=None, seed=1, start=0.0,
-        first_feedback=0):
+        first_feedback=0, dither=True):
     """Decisions b_0 .. b_{frames-1} of the loop.
 
     noise None (or False) leaves every noise term out, and True draws them from a generator seeded
-    with `seed`. start is OP - ON at the first strobe, and first_feedback is b_0."""
+    with `seed`. start is OP - ON at the first strobe, and first_feedback is b_0. A run of
+    OVERLOAD_RUN equal decisions, which would restart the integrator reset, fails the call."""
     frames = positive_count(frames, "frame count")
     if noise not in (None, False, True):
         raise ModelError(f"noise must be None, False or True: {noise!r}")
@@ -203,24 +342,15 @@ def run(parameters, baseline, code, delta, frames, chopped=True, noise=None, see
         raise ModelError(f"first feedback is not a bit: {first_feedback!r}")
     start = number(start, "start")
     p = parameters
-    k = p.scale
 
-    # everything but the feedback, ahead of the loop
     capacitance = input_capacitance(p, baseline, code, delta, frames)
+    if dither:
+        capacitance = capacitance + dither_charge(p, frames)
     if noise:
-        capacitance = capacitance + frame_noise(p, frames, chopped, np.random.default_rng(seed))
-    drive = k * capacitance + np.asarray(p.injection)[chop_phases(frames, chopped)]
-
-    keep = 1 - p.leak
-    step = k * p.c_feedback
-    threshold = p.comparator_offset
-    bits = [0] * frames
-    x, bit = start, first_feedback
-    for n, push in enumerate(drive.tolist()):
-        bits[n] = bit
-        x = keep * x + push - step * bit
-        bit = 1 if x > threshold else 0
-    return np.array(bits, dtype=int)
+        capacitance = capacitance + frame_noise(p, frames, chopped, seed)
+    bits, _ = step_cases(frame_blocks(capacitance, chop_phases(frames, chopped), p), 1,
+                         1 - p.leak, p.comparator_offset, start, first_feedback)
+    return bits[:, 0].astype(int)
 
 
 def density(parameters, baseline, code, delta, decisions=48, chopped=True, start=0.0):

@@ -18,7 +18,7 @@ from converter import (FRAME, RESET_FRAMES, ROOT, TCLK, Ngspice, calibrate, comp
 DECISIONS = 48
 SPAN_BASELINES = (4.5e-12, 4.75e-12, 5.0e-12, 5.25e-12, 5.5e-12)
 OVERLOAD_BASELINE = 5.5e-12
-OVERLOAD_DECISIONS = 16
+OVERLOAD_FRAMES = 16
 
 
 def write_decks(folder, vdd, dc, release, leak=None, sense_start=None, baseline=5e-12, rearm=1.0):
@@ -170,8 +170,9 @@ def overload(folder, vdd, dc, release, reset=False):
     one-clock rst_n pulse if `reset`, and the density is taken over the 48 decisions that follow."""
     converting = converting_start(release)
     # the code moves in clock 8, where EXT is low and the plates of set and cleared bits are both at 0 V
-    switch = converting + (OVERLOAD_DECISIONS * FRAME + 8.5) * TCLK
-    stop = converting + (OVERLOAD_DECISIONS + DECISIONS + 1) * FRAME * TCLK + 2 * TCLK
+    switch = converting + (OVERLOAD_FRAMES * FRAME + 8.5) * TCLK
+    # the sequencer restarts the integrator once the code change reaches it, for two frames
+    stop = converting + (OVERLOAD_FRAMES + RESET_FRAMES + DECISIONS + 2) * FRAME * TCLK + 2 * TCLK
     rearm = 1.0
     if reset:
         rearm = switch
@@ -182,7 +183,7 @@ def overload(folder, vdd, dc, release, reset=False):
 
     with open(folder / "transient.log", "w") as log:
         spice = transient_session(folder, transient, drawn, log)
-        spice.run("save v(fb) v(valid) v(vcm) v(xdut.sp) v(xdut.sn) "
+        spice.run("save v(fb) v(valid) v(vcm) v(xdut.sp) v(xdut.sn) v(overload) "
                   + " ".join(f"v(c{bit})" for bit in range(16)))
         spice.run(f"stop when time > {switch:.6e}")
         spice.run(f"tran 20n {stop:.6e}")
@@ -197,6 +198,8 @@ def overload(folder, vdd, dc, release, reset=False):
             raise RuntimeError("the transient did not run to its end after the code change")
         summing_cm = summing_common_mode(spice, end, "end")
         overload_cm = summing_common_mode(spice, switch, "switch")
+        spice.run(f"meas tran flag_switch find v(overload) at={switch:.6e}")
+        flagged = spice.value("flag_switch") > vdd / 2
         count = sequencer_count(spice, vdd, end)
         spice.run(f"wrdata {folder / 'decisions.txt'} v(fb) v(valid)")
         spice.close()
@@ -209,12 +212,15 @@ def overload(folder, vdd, dc, release, reset=False):
     counted = after if reset else [bit for _, bit in timed]
     if sum(counted) != count:
         raise RuntimeError(f"sequencer counted {count} ones, the feedback waveform shows {sum(counted)}")
-    if len(before) != OVERLOAD_DECISIONS:
-        raise RuntimeError(f"{len(before)} decisions before the code change, {OVERLOAD_DECISIONS} expected")
+    # code 0 holds the loop at density 1, so the overload restart must have come at least once
+    if len(before) < frame_loop.OVERLOAD_RUN or not flagged:
+        raise RuntimeError(f"{len(before)} decisions before the code change and the overload flag "
+                           f"{'set' if flagged else 'clear'}: code 0 did not overload the loop")
 
     print(f"trim_code = {code}")
     print(f"trim_residual_sch_pct = {100 * residual / measure.FULL_SCALE:.3f}")
-    print(f"overload_density = {measure.density(before, OVERLOAD_DECISIONS):.4f}")
+    print(f"overload_density = {measure.density(before, len(before)):.4f}")
+    print(f"overload_decisions = {len(before)}")
     print(f"overload_summing_cm_mv = {1e3 * overload_cm:.2f}")
     print(f"recovered_density = {measure.density(after, DECISIONS):.4f}")
     print(f"recovery_decisions = {measure.repeats(after, before[-1])}")

@@ -24,6 +24,9 @@ r_chop chop_a chop 200
 r_strobe strobe_a strobe 200
 r_rsti rsti_a rsti 200
 r_valid valid_a valid 200
+r_d0 d0_a d0 200
+r_d1 d1_a d1 200
+r_d2 d2_a d2 200
 c_valid valid 0 5f
 
 * trim code pins, set by the search before the transient
@@ -42,4 +45,4 @@ r_t4 t4_s t4 1k
 r_t5 t5_s t5 1k
 r_t6 t6_s t6 1k
 
-xdut vdd 0 vref vcm sns exs exr t0 t1 t2 t3 t4 t5 t6 p1 p2 plate fb chop strobe rsti comp padchop
+xdut vdd 0 vref vcm sns exs exr t0 t1 t2 t3 t4 t5 t6 p1 p2 plate fb chop strobe rsti comp d0 d1 d2 padchop

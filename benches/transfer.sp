@@ -30,7 +30,7 @@ v_low low 0 0
 
 xbias vdd 0 ibota ibcmp bias
 xintegrator vdd 0 vcm ibota sp sn op on low vdd rsti integrator
-xexcite vdd 0 vref vcm sns exs exr ext sp sn low p2 plate low rsti excite
+xexcite vdd 0 vref vcm sns exs exr ext sp sn low p2 plate low rsti low low low excite
 xtrim vdd 0 vref sns ext low low low low low low low trim
 r_ibcmp vdd ibcmp 100k
 

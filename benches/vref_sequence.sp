@@ -31,7 +31,7 @@ r_fb plate_s fb 200
 r_code vdd code 1k
 v_low low 0 0
 
-xdut vdd 0 vref vcm sns exs exr code low code low code low code low low plate fb low low rsti comp padchop
+xdut vdd 0 vref vcm sns exs exr code low code low code low code low low plate fb low low rsti comp code low code padchop
 
 * sensor plates and pads on the bench
 c_exs exs sns 5p

@@ -40,7 +40,7 @@ xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends excite_tg
 
-.subckt excite VDD VSS VREF VCM SNS EXS EXR EXT SP SN P1 P2 PLATE FB RSTI
+.subckt excite VDD VSS VREF VCM SNS EXS EXR EXT SP SN P1 P2 PLATE FB RSTI D0 D1 D2
 
 * input buffers
 xi_p1a VDD VSS P1 p1_b excite_inv
@@ -53,6 +53,12 @@ xi_fba VDD VSS FB fb_b excite_inv
 xi_fbb VDD VSS fb_b fb_on excite_inv
 xi_rsa VDD VSS RSTI rsti_b excite_inv
 xi_rsb VDD VSS rsti_b rsti_on excite_inv
+xi_d0a VDD VSS D0 d0_b excite_inv
+xi_d0b VDD VSS d0_b d0_on excite_inv
+xi_d1a VDD VSS D1 d1_b excite_inv
+xi_d1b VDD VSS d1_b d1_on excite_inv
+xi_d2a VDD VSS D2 d2_b excite_inv
+xi_d2b VDD VSS d2_b d2_on excite_inv
 
 * SNS is tied to VCM whenever no transfer is requested, so each sample it takes when a
 * transfer opens is dumped instead of carried to the other summing node. Break-before-make:
@@ -82,12 +88,30 @@ xd_ext VREF VSS plate_hi EXT excite_driver
 xd_co VREF VSS plate_hi_b co_plate excite_driver
 xd_ref VREF VSS ref_hi_b ref_plate excite_driver
 
+* dither drivers, stepped by the sequencer only in clock 3 while SNS sits on SP
+xl_d0 VREF VSS d0_on d0_b d0_hi d0_hi_b excite_shift
+xl_d1 VREF VSS d1_on d1_b d1_hi d1_hi_b excite_shift
+xl_d2 VREF VSS d2_on d2_b d2_hi d2_hi_b excite_shift
+xd_d0 VREF VSS d0_hi_b dither0 excite_driver
+xd_d1 VREF VSS d1_hi_b dither1 excite_driver
+xd_d2 VREF VSS d2_hi_b dither2 excite_driver
+
 * offset and reference capacitors, four equal 12.1 um plates (300 fF typical)
 * a plate tracks CREF at every corner while the sensor on the bench does not
 xc_ref SNS ref_plate sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xc_hr1 SNS ref_plate sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xc_hr2 SNS ref_plate sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xc_o SNS co_plate sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* dither plates, 1, 2 and 4 units of 5.2 um (57 fF typical): a plate that moves on SP alone
+* carries half the differential charge, so the levels span 200 fF at the input
+xc_d0 SNS dither0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xc_d1a SNS dither1 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xc_d1b SNS dither1 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xc_d2a SNS dither2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xc_d2b SNS dither2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xc_d2c SNS dither2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xc_d2d SNS dither2 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 
 * transfer switches
 xs_sp VDD VSS SNS SP p2_on p2_off excite_tg $ 13 pF sense node settles in tens of ns

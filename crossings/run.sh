@@ -47,7 +47,7 @@ mismatch() {
   local commit
   commit=$(describe)
 
-  "$SIGNOFF" sim crossings/padchop_mismatch.toml loop_extremes comparator_extremes startup_extremes ota_ac_extremes \
+  "$SIGNOFF" sim crossings/padchop_mismatch.toml loop_extremes model_extremes comparator_extremes startup_extremes ota_ac_extremes \
     -j 3 --out "$out/runs" >"$out/runs.log" 2>&1 || status=1
 
   "$PYTHON" crossings/summary.py mismatch "$out/runs/spec" --config crossings/padchop_mismatch.toml \

@@ -178,3 +178,78 @@ A second fresh reviewer read only the specification and the plan with the tie, a
      - low
      - The residual is linear in the plate charge, so it scales the sensor and reference charge alike. ``transfer`` prints it, and the model's calibration frames measure the step of a whole frame, residual included.
      - ``transfer`` (transfer_settle_pct), *model*
+
+Review of the built converter
+-----------------------------
+
+After the model, the sequencer's flow, the drawn OTA core and the datasheet were in place, two fresh reviewers read the whole design, one as a design-review board and one auditing the model of errors and noise. Both ran short benches and the model's own code. The rows below are theirs that the SNDR row and the loop bear on. Their findings on the trim margin and on VREF sequencing are held with the trim array and excitation layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The SNDR row was one noise seed, one tone and three baselines of a tonal first-order loop. CO / (CREF + CHR) is exactly 1/3, so a well-trimmed part parks the sine's lower peak on the density-1/3 tone. Over 13 residuals across a trim step, four tones and two seeds the model's worst case was 84.8 dB at ss_cold and 84.9 dB at tt, and a finer sweep reached 83.3 dB.
+     - high
+     - The row is the worst of a sweep (residuals across a whole trim step at three baselines, four tones, four seeds), and the loop is dithered: three binary plates on SNS, stepped by the sequencer's LFSR only while SNS sits on SP, so each frame carries D(n) - D(n-1) and the comparator sees white dither of 200 fF (reviewed below).
+     - *model* (sndr, sndr_mismatch, with the sweep's mean, worst case and its place, before and after the dither); ``loop`` (density rows and density_agreement with the dither)
+   * - 20
+     - The model stepped the loop with one gain k, checked linear to 1 fF, while a second harmonic of -84 dBc is 0.01 fF of transfer error. The two FB branches differ in slope by 0.4%, with a curvature in each that nearly cancels it.
+     - high
+     - A steady-state frame-transfer bench measures both branches at five values of dC after eight frames from reset, and the model steps the loop with them and prints the transfer-limited SNDR without noise.
+     - ``frame_transfer`` at every corner; *model* (sndr_noiseless_db with the measured branches)
+   * - 21
+     - No term held the noise of VREF or VCM. About 6 pF of plates sample VREF four times a frame, and the tie and the summing nodes sample VCM.
+     - medium
+     - Both are sampled terms of the model, taken at the limits that the datasheet's operating conditions state (10 uV and 5 uV rms sampled), and the row is taken with both at those limits.
+     - *model* (sndr, with sndr_quiet_references_db printed beside it)
+   * - 22
+     - The SNDR counted noise in 80 of the 88 bins of the band without scaling, so it read 0.4 dB high.
+     - low
+     - The bins that dc and the tone take are filled at the band's mean noise density.
+     - ``tests/test_model_figures.py`` (filled bins), *model* (sndr)
+   * - 23
+     - The chopper's stretch row read one seed, and seeds 1 to 6 scatter from 11.8 to 18.3 dB at tt. Its explanation was wrong: the white floor is about 35% tie kT/C and 65% sampled OTA noise, and about 55% of the sense-node noise at tt is the summing nodes' common mode, which the two openings seven clocks apart do not cancel.
+     - low
+     - The row is the mean over six seeds, with the spread printed, and the explanation is corrected.
+     - *model* (chop_gain_db)
+   * - 24
+     - The transfer-share row read the first frame after reset, which carries the summing nodes' common-mode offset (0.944 at ff_hot against about 0.90 ideal, 1.024 at one crossing).
+     - low
+     - The share is the difference of two plate charges in steady state.
+     - ``frame_transfer`` (transfer_share)
+
+Review of the dithered loop
+---------------------------
+
+A fresh reviewer read only the specification and the plan with the dither plates, the LFSR and the overload restart. It ran a frame model of the loop and sequencer with the same LFSR and restart, a charge model of the summing nodes with the tie, a primitivity check of the polynomial and AC runs of the dither plate at three corners, and worked headroom, stability and noise by hand. It found no false trip inside the span (longest run 3 at tt and ss_cold, 4 at ff_hot, with residuals of 2% of the span, a chopped offset ripple of 10% of full scale and noise, against a trip at 8), densities of 0.326 to 0.720 over the corners, no lock-up of the LFSR (x^23 + x^18 + 1 is primitive, and three steps a frame keep the period at 2^23 - 1 frames), an integrator swing of about 0.13 V differential in the span, and a feedback factor that moves from 0.347 to 0.345.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The overload restart alone leaves charge behind when a wrong code ends a few frames after a restart. Code 0 on a 5.5 pF baseline for 3 frames, then the searched code: the run is three ones at the change, the excess unwinds as five more ones, and the 48 decisions after the change read 0.5625 at tt and 0.5833 at ff_hot. Durations of 2, 12 or 22 frames never reach a run of 8. The bench's 16 frames happen to give 0.521.
+     - medium
+     - The sequencer also takes the trim code, through a two-flop synchroniser, and restarts the integrator at the next frame boundary whenever the code changes, dropping that frame's decision and without setting ``overload``. In the reviewer's model the worst case over durations of 0 to 40 frames then fell to that of a clean start (2.1% at tt, 4.2% at ff_hot).
+     - ``logic`` (trim-change restart cases), ``overload`` (the code change without an rst_n pulse)
+   * - 26
+     - The dither's common-mode step is 4.6 mV, not 2.5 mV, because the single-ended charge divides over 2 CINT + 2 CK + C_SNS. The tie restores it by about 20% a frame, so a dither step is read 4.9% high in its own frame and the excess returns over the frames after.
+     - low
+     - The figure is corrected. The model takes each dither plate as half its measured capacitance, which is what the charge sums to, and the frame-to-frame tail is left out. The loop's agreement with the transistors carries it.
+     - ``loop`` (density_agreement), ``loop`` (summing-node common mode)
+   * - 27
+     - The extra 0.4 pF on SNS costs about 0.17 dB, not 0.1 dB, because the sampled OTA noise scales with C_SNS squared.
+     - low
+     - The figure is corrected. The model takes C_SNS with the dither plates.
+     - *model* (sndr)

@@ -18,5 +18,8 @@ set_input_delay -clock clk -min 0.1 $inputs
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
+# the trim code is asynchronous and enters through a two-flop synchroniser
+set_false_path -from [get_ports {trim[*]}]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

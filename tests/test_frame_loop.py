@@ -169,7 +169,7 @@ def test_frame_noise_has_the_variance_of_its_samples():
     tie, opening = noise_budget.sample_weights(13e-12, 34e-12, 25e-12)
     expected = 2 * (13e-12 / 1.5) ** 2 * (opening ** 2 * 21.6e-6 ** 2
                                          + tie ** 2 * 1.380649e-23 * 300.15 / 13e-12)
-    noise = frame_loop.frame_noise(parameters, 200000, True, np.random.default_rng(3))
+    noise = frame_loop.frame_noise(parameters, 200000, True, 3)
     assert np.var(noise) == pytest.approx(expected, rel=0.02)
 
 
@@ -185,8 +185,8 @@ def test_flicker_follows_its_density_over_two_decades():
 
 def test_chopping_moves_the_flicker_to_half_the_frame_rate():
     parameters = typical(sense_noise=0.0, temperature=1e-3)
-    flicker = frame_loop.frame_noise(parameters, 2 ** 16, True, np.random.default_rng(5))
-    still = frame_loop.frame_noise(parameters, 2 ** 16, False, np.random.default_rng(5))
+    flicker = frame_loop.frame_noise(parameters, 2 ** 16, True, 5)
+    still = frame_loop.frame_noise(parameters, 2 ** 16, False, 5)
     frequency, chopped = model_figures.output_psd(flicker, 1.0)
     _, unchopped = model_figures.output_psd(still, 1.0)
     low = (frequency > 3) & (frequency < 30)
@@ -216,3 +216,122 @@ def test_garbled_run_fails(change):
 def test_flicker_record_too_short_fails():
     with pytest.raises(frame_loop.ModelError):
         frame_loop.flicker_noise(1, 593e-9, np.random.default_rng(1))
+
+
+# dither
+
+def lfsr_output(count):
+    """Bits that the register shifts in, from the recurrence s[n] = s[n-23] ^ s[n-18] of x^23 + x^18 + 1."""
+    bits = [frame_loop.LFSR_SEED >> (22 - index) & 1 for index in range(23)]
+    while len(bits) < 23 + count:
+        bits.append(bits[-23] ^ bits[-18])
+    return bits[23:]
+
+
+def test_dither_codes_follow_the_recurrence():
+    shifted = lfsr_output(3 * 40)
+    # after three shifts the register's three lowest bits are the three newest, newest lowest
+    expected = [shifted[3 * frame + 2] | shifted[3 * frame + 1] << 1 | shifted[3 * frame] << 2 for frame in range(40)]
+    assert frame_loop.dither_codes(40).tolist() == expected
+
+
+def test_dither_levels_are_equally_likely_and_unrelated():
+    codes = frame_loop.dither_codes(2 ** 16)
+    counts = np.bincount(codes, minlength=8)
+    assert counts.min() > 0.97 * 2 ** 13 and counts.max() < 1.03 * 2 ** 13
+    centred = codes - codes.mean()
+    assert abs(np.mean(centred[1:] * centred[:-1])) < 0.02 * np.var(codes)
+
+
+def test_dither_charge_is_the_difference_of_levels():
+    weights = (10e-15, 20e-15, 45e-15)
+    parameters = typical(dither_weights=weights)
+    codes = frame_loop.dither_codes(100)
+    level = np.array([sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in codes])
+    charge = frame_loop.dither_charge(parameters, 100)
+    assert charge[0] == pytest.approx(level[0])
+    assert np.allclose(charge[1:], np.diff(level))
+    assert np.cumsum(charge)[-1] == pytest.approx(level[-1])
+
+
+def test_dither_leaves_the_density_alone():
+    plain = ideal()
+    dithered = dataclasses.replace(plain, dither_weights=(200e-15 / 7, 400e-15 / 7, 800e-15 / 7))
+    baseline = nulled(plain)
+    frames = 4097
+    quiet = frame_loop.run(plain, baseline, CODE, 0.2e-12, frames)[1:].mean()
+    moved = frame_loop.run(dithered, baseline, CODE, 0.2e-12, frames)[1:].mean()
+    # the dither's charge sums to the last level, under a third of a feedback step
+    assert abs(moved - quiet) < 2 / frames
+    assert moved == pytest.approx((0.2e-12 + plain.c_offset) / plain.c_feedback, abs=2 / frames)
+    assert not np.array_equal(frame_loop.run(plain, baseline, CODE, 0.2e-12, 200),
+                              frame_loop.run(dithered, baseline, CODE, 0.2e-12, 200))
+
+
+# runs of equal decisions
+
+def test_longest_run_in_both_orders():
+    assert frame_loop.longest_run([0, 1, 1, 1, 0, 0]) == 3
+    assert frame_loop.longest_run([0, 0, 1, 1, 1, 0]) == 3
+    assert frame_loop.longest_run([1, 1, 1, 1, 1, 0, 1]) == 5
+    assert frame_loop.longest_run([1, 0, 1, 1, 1, 1, 1]) == 5
+    assert frame_loop.longest_run([1]) == 1
+
+
+@pytest.mark.parametrize("bits", [[], [0, 2, 1], [[0, 1], [1, 0]]])
+def test_garbled_bits_fail(bits):
+    with pytest.raises(frame_loop.ModelError):
+        frame_loop.longest_run(bits)
+
+
+def test_side_by_side_loops_equal_single_runs():
+    parameters = typical()
+    baseline = 5e-12
+    code = model_figures.searched_code(parameters, baseline)
+    deltas = (0.05e-12, 0.25e-12)
+    frames = 3000
+    phase = frame_loop.chop_phases(frames, True)
+    capacitance = np.column_stack([frame_loop.input_capacitance(parameters, baseline, code, delta, frames)
+                                   + frame_loop.dither_charge(parameters, frames) for delta in deltas])
+    blocks = (frame_loop.branch_steps(parameters, capacitance[begin:begin + 1000], phase[begin:begin + 1000, None])
+              for begin in range(0, frames, 1000))
+    bits, longest = frame_loop.step_cases(blocks, 2, 1 - parameters.leak, parameters.comparator_offset)
+    for column, delta in enumerate(deltas):
+        single = frame_loop.run(parameters, baseline, code, delta, frames)
+        assert bits[:, column].tolist() == single.tolist()
+        assert longest[column] == frame_loop.longest_run(single[1:])
+
+
+# measured branches
+
+def test_straight_branches_give_the_feedback_step():
+    parameters = typical(injection=[0.0, 0.0])
+    low, difference = frame_loop.branch_steps(parameters, np.array([[0.3e-12], [0.6e-12]]), np.zeros((2, 1), dtype=int))
+    assert low[:, 0] == pytest.approx([0.3e-12 * parameters.scale, 0.6e-12 * parameters.scale])
+    assert difference[:, 0] == pytest.approx([-parameters.scale * parameters.c_feedback] * 2)
+
+
+def test_branch_errors_act_as_input_capacitance():
+    origin = 0.45e-12
+    parameters = typical(injection=[0.0, 0.0], branch_origin=origin, branch_low=[1e-15, 0.01, 0.0],
+                         branch_high=[0.0, 0.0, 1e9])
+    capacitance = np.array([[origin], [origin + 0.1e-12]])
+    low, difference = frame_loop.branch_steps(parameters, capacitance, np.zeros((2, 1), dtype=int))
+    k = parameters.scale
+    assert low[:, 0] == pytest.approx([k * (origin + 1e-15), k * (origin + 0.1e-12 + 1e-15 + 0.01 * 0.1e-12)])
+    high = low + difference
+    assert high[:, 0] == pytest.approx([k * (origin - parameters.c_feedback),
+                                        k * (origin + 0.1e-12 - parameters.c_feedback + 1e9 * 0.1e-12 ** 2)])
+
+
+# references
+
+def test_reference_noise_adds_its_sampled_terms():
+    quiet = typical(flicker_1hz=0.0)
+    loud = typical(flicker_1hz=0.0, vref_noise=10e-6, vcm_noise=5e-6)
+    tie, opening = noise_budget.sample_weights(13e-12, 34e-12, 25e-12)
+    added = (11.5e-12 / 2 / 1.5 * 10e-6) ** 2 + 2 * (13e-12 / 1.5 * 5e-6) ** 2 * (tie ** 2 + opening ** 2)
+    assert frame_loop.noise_scales(loud)[0] ** 2 - frame_loop.noise_scales(quiet)[0] ** 2 == pytest.approx(added)
+    doubled = typical(flicker_1hz=0.0, vref_noise=20e-6, vcm_noise=5e-6)
+    vref_term = (11.5e-12 / 2 / 1.5 * 10e-6) ** 2
+    assert frame_loop.noise_scales(doubled)[0] ** 2 - frame_loop.noise_scales(loud)[0] ** 2 == pytest.approx(3 * vref_term)

@@ -146,13 +146,11 @@ def test_doubled_sense_noise_costs_six_db():
 
 def test_chopping_leaves_white_noise_alone():
     parameters = typical(flicker_1hz=0.0)
-    code = model_figures.searched_code(parameters, 5e-12)
-    assert model_figures.chop_gain_db(parameters, 5e-12, code, seed=3) == pytest.approx(0.0, abs=1.0)
+    assert model_figures.chop_gain_db(parameters, 5e-12, (3, 4)).mean() == pytest.approx(0.0, abs=1.0)
 
 
 def test_chopping_removes_the_flicker_at_one_hertz():
     parameters = typical(flicker_1hz=5.93e-6)
-    code = model_figures.searched_code(parameters, 5e-12)
     tie, opening = noise_budget.sample_weights(13e-12, 34e-12, 25e-12)
     gain = 13e-12 / 1.5
     white = 2 * gain ** 2 * (opening ** 2 * 21.6e-6 ** 2 + tie ** 2 * 1.380649e-23 * 300.15 / 13e-12) / (RATE / 2)
@@ -162,7 +160,7 @@ def test_chopping_removes_the_flicker_at_one_hertz():
     expected = 10 * math.log10((white + flicker) / white)
     assert expected == pytest.approx(34.2, abs=0.1)
     # 13 bins a run scatter by about 2 dB, so three seeds are averaged
-    measured = np.mean([model_figures.chop_gain_db(parameters, 5e-12, code, seed) for seed in (1, 2, 3)])
+    measured = model_figures.chop_gain_db(parameters, 5e-12, (1, 2, 3)).mean()
     assert measured == pytest.approx(expected, abs=2.5)
 
 
@@ -212,3 +210,56 @@ def test_garbled_baselines_fail():
         model_figures.worst_residual_pct(parameters, [5e-12, "five"])
     with pytest.raises(frame_loop.ModelError):
         model_figures.baseline_residual(parameters, 5e-12, 200)
+
+
+# the sweep behind the row
+
+def test_filled_bins_count_the_whole_band():
+    count, tone, band = 2 ** 16, 101, 2000
+    rng = np.random.default_rng(21)
+    samples = 0.5 * np.sin(2 * np.pi * tone * np.arange(count) / count) + 1e-3 * rng.standard_normal(count)
+    window = model_figures.hann(count)
+    power = np.abs(np.fft.rfft(samples * window)) ** 2
+    # white noise of variance s^2 puts s^2 sum(w^2) into each bin
+    expected = 10 * math.log10(power[tone - 2:tone + 3].sum() / (1e-6 * np.sum(window ** 2) * (band + 1)))
+    assert model_figures.spectrum_sndr(samples, tone, band) == pytest.approx(expected, abs=0.3)
+    records = np.column_stack([samples, 2 * samples])
+    assert model_figures.spectra_sndr(records, [tone, tone], band) == pytest.approx([expected] * 2, abs=0.3)
+
+
+def test_worst_case_in_both_orders():
+    cases = (model_figures.Case(4.5e-12, 13, 1), model_figures.Case(5.5e-12, 23, 2))
+    for values in ([86.0, 84.0], [84.0, 86.0]):
+        result = model_figures.Sweep(cases, np.array(values), np.array([3, 4]))
+        assert result.worst == cases[int(np.argmin(values))]
+
+
+def test_residuals_cover_a_whole_trim_step():
+    parameters = ideal()
+    unit = min(parameters.trim_weights)
+    residuals = []
+    for step in range(8):
+        baseline = 5e-12 + step * unit / 8
+        code = model_figures.searched_code(parameters, baseline)
+        residuals.append(model_figures.baseline_residual(parameters, baseline, code))
+    assert max(residuals) - min(residuals) == pytest.approx(7 / 8 * unit, rel=1e-6)
+    assert max(abs(value) for value in residuals) <= unit / 2 + 1e-21
+
+
+def test_sweep_finds_the_tone_of_a_locked_loop():
+    # without noise or dither a first-order loop locks onto the tones of its residual
+    parameters = typical(sense_noise=0.0, flicker_1hz=0.0, temperature=1e-6)
+    dithered = typical(sense_noise=0.0, flicker_1hz=0.0, temperature=1e-6,
+                       dither_weights=(200e-15 / 7, 400e-15 / 7, 800e-15 / 7))
+    plain = model_figures.sweep(parameters, (5e-12,), 4, (13,), (None,), dither=False)
+    shaped = model_figures.sweep(dithered, (5e-12,), 4, (13,), (None,))
+    assert len(plain.cases) == 4
+    assert plain.longest.max() < frame_loop.OVERLOAD_RUN
+    assert shaped.sndr.min() > plain.sndr.min() + 3
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(frame_loop.ModelError):
+        model_figures.simulate(ideal(), [])
+    with pytest.raises(frame_loop.ModelError):
+        model_figures.spectra_sndr(np.ones((4096, 2)), [23], 87)

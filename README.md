@@ -8,12 +8,13 @@ padchop is a chopped first-order charge-balancing capacitance-to-digital convert
  EXT --||-- CT (trim, 7 bit)  +--/-- SP ---------+  +--------+  |
  FB  --||-- CREF + CHR        |       CK 34 pF --+--| CH1    |--+-- ON --+
  PLATE-||-- CO             SNS--/-- VCM (tie)       |  OTA   |           +--> comparator --> COMP
-            (all on SNS)      |       CK 34 pF --+--| CH2    |--+-- OP --+    (preamplifier,
+ D0..D2-||-- CD (dither)      |       CK 34 pF --+--| CH2    |--+-- OP --+    (preamplifier,
+            (all on SNS)      |                     |        |  |
                               +--/-- SN ---------+  +--------+  |             StrongARM, SR latch)
                                  P1              +------||------+
                                                      CINT 25 pF
 
- sequencer (rtl/sequencer.sv): CLK 960 kHz -> P1 P2 PLATE FB CHOP STROBE RSTI, COMP -> FB and count
+ sequencer (rtl/sequencer.sv): CLK 960 kHz -> P1 P2 PLATE FB CHOP STROBE RSTI D0..D2, COMP -> FB and count
  bias: constant-gm beta multiplier -> 1 uA to the OTA (RC-filtered inside it) and 1 uA to the comparator
 ```
 
@@ -34,7 +35,9 @@ With the trim code that cancels the baseline, the mean of FB is (dC + CO) / (CRE
 
 The excitation block makes the tie from the P1 and P2 requests with break-before-make, so the sequencer has no tie output. The tie closes only after both transfer switches have opened, and a transfer switch closes only after the tie has opened. The charge that SNS holds when a transfer opens (the common-mode share of the plate charge that was not integrated, and the noise sampled with it) goes into VCM instead of to the other summing node. The reference charge takes the same path as the sensor charge, so the density does not move.
 
-While rst_n is low and for two frames after its release, RSTI closes the CINT reset switches, ties SNS to VCM and shorts the OTA's bias filter, and P1 and P2 stay open. chop_en low holds CHOP still for the unchopped reference mode.
+The loop is dithered, because a first-order loop locks onto idle tones, and CO / (CREF + CHR) is exactly 1/3, so a well-trimmed part parks the lower peak of a full-span sine on the density-1/3 tone. Three dither plates CD of 57, 114 and 229 fF sit on SNS, driven between VREF and VSS by the bits D0 to D2 of the sequencer's LFSR (x^23 + x^18 + 1), which steps three times in clock 3 of every converting frame. The plates move only in clock 3, while SNS sits on SP, so their charge reaches one summing node and each frame carries D(n) - D(n-1), with D(n) half the capacitance of the plates set. The comparator therefore sees white dither spanning 200 fF of input, while the bitstream carries it shaped like the loop's own quantisation error. The dither's charge telescopes, so it leaves the density alone.
+
+While rst_n is low and for two frames after its release, RSTI closes the CINT reset switches, ties SNS to VCM and shorts the OTA's bias filter, and P1 and P2 stay open. The sequencer restarts the same two-frame reset by itself in two cases. A run of eight equal decisions, longer than any density inside the span gives, is taken as an overload: the decision is still given out and counted, the integrator is reset, and the `overload` output is set until rst_n. A change of the trim code, which the sequencer reads through a two-flop synchroniser, resets the integrator at the next frame boundary and drops the decision of the frame in which the code changed, because that frame mixed two codes. chop_en low holds CHOP still for the unchopped reference mode.
 
 ## Ports
 
@@ -47,16 +50,18 @@ While rst_n is low and for two frames after its release, RSTI closes the CINT re
 | EXS, EXR | output | drives of the sensor plate CS and the reference plate CR |
 | T0 to T6 | input | baseline trim code, 2.065 um units (9.8 fF typical) |
 | P1, P2, PLATE, FB, CHOP, STROBE, RSTI | input | phases from the sequencer |
+| D0 to D2 | input | dither bits from the sequencer, 57, 114 and 229 fF plates |
 | COMP | output | comparator decision to the sequencer |
 
-The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n, comp and chop_en in, and p1, p2, plate, fb, chop, strobe, rst_int, count (ones in the bitstream since reset) and valid (one clock at each decision) out.
+The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n, comp, chop_en and trim[6:0] (the code on T6 to T0) in, and p1, p2, plate, fb, chop, strobe, rst_int, count (ones in the bitstream since reset), valid (one clock at each decision), dither[2:0] (to D2 to D0) and overload (set by a run of eight equal decisions, cleared by rst_n) out.
 
 ## Operating conditions
 
-- VCM must be a quiet reference. The tie samples it four times a frame and the anchors pass it to the summing nodes, so its sampled noise must stay below about 6 uV rms at 85 C for its in-band term to stay under 1 aF. The testbenches drive it through 100 ohm with 10 nF on the board.
+- VCM must be a quiet reference, with at most 5 uV rms of sampled noise (for example 30 nV/sqrt(Hz) behind 100 ohm and 100 nF). The tie samples it twice a frame and the summing nodes pass it to the two openings. The testbenches drive it through 100 ohm with 10 nF on the board.
+- VREF must carry at most 10 uV rms of sampled noise (for example 30 nV/sqrt(Hz) behind 2 ohm and 1 uF). About half of the 12 pF of plates sample it four times a frame.
 - VREF may be present while VDD is down. The plate drivers and the trim pass devices take their gates from latching level shifters on VREF, so VREF draws less than 1 uA with VDD anywhere from its corner value down to 0 V (`vref_sequence`).
 - VCM must not be present while VDD is down. The n-wells of the mid-rail transmission gates sit on VDD, so VCM feeds VDD through them (7 to 34 uA with VDD at 0 V). On a chip VCM is normally derived from VDD.
-- The trim code is written while rst_n is low, or rst_n is pulsed after the code changes, and never while VDD is below its range. The integrator keeps any charge that a wrong code has piled up and unwinds it by one feedback step a frame, so a code change without a reset leaves tens of extra ones in the bitstream (`overload`).
+- The trim code may be written at any time while VDD is in its range. The sequencer must see the same code as the T0 to T6 pins, because it restarts the integrator on a code change and so clears the charge that a wrong code piled up (`overload`).
 
 ## Blocks
 
@@ -64,7 +69,7 @@ The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n, comp and chop_en in
 |---|---|---|
 | bias | `cells/bias.spice` | beta multiplier on res_high_po with start-up, cascoded 1 uA outputs |
 | ota | `cells/ota.spice` | input chopper, two-stage Miller OTA with nulling resistors, resistive-sense CMFB, output chopper, an RC filter on the mirror gates shorted in reset; the drawn core |
-| excite | `cells/excite.spice` | plate drivers behind level shifters on VREF, CREF, CHR and CO, transfer switches, the sense-node tie with its break-before-make logic |
+| excite | `cells/excite.spice` | plate drivers behind level shifters on VREF, CREF, CHR, CO and the dither plates, transfer switches, the sense-node tie with its break-before-make logic |
 | trim | `cells/trim.spice` | seven binary groups of 2.065 um cap_mim_m3_1 units, pass devices in the VREF domain |
 | comparator | `cells/comparator.spice` | lvt preamplifier, StrongARM latch, NAND set-reset latch |
 | integrator | `cells/integrator.spice` | the OTA, CINT of 25 pF a side, anchors of 34 pF from each summing node to VCM, and the reset switches |

@@ -26,7 +26,15 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 
 **Overload wind-up.** Code 0 on a 5.5 pF baseline piles up excess charge for 16 decisions, and once the searched code is set the integrator unwinds it one feedback step a frame, so the next 48 decisions gave 0.708 at tt (`overload`). Nothing in the converter sees the code change, so the trim procedure asserts rst_n after a write, and with that pulse the next 48 decisions give 0.500 (`overload_reset`).
 
+**Overload restart alone.** A restart after a run of eight equal decisions clears the integrator only while the wrong code is still set. A wrong code that ends a few frames after a restart leaves up to eight frames of excess charge, which unwinds as extra ones after the code is right (0.5625 over 48 decisions at tt in a frame model of 3 frames of code 0 on a 5.5 pF baseline). The sequencer also reads the trim code through a synchroniser and restarts the integrator at the next frame boundary whenever the code changes.
+
+**Comparator stand-in with a run of eight.** The sequencer testbench's comparator stand-in is an 8-bit maximal-length LFSR, whose sequence holds a run of eight equal bits once every 255 frames. That run tripped the overload restart in the middle of the clock-by-clock timing run. The stand-in now flips the eighth equal decision, and the restart is tested by its own directed runs.
+
 ## Model
+
+**Idle tones behind one sample.** The SNDR row was one seed, one tone and three baselines. Swept over residuals across a whole trim step, four tones and four seeds, the undithered loop's worst case was 83.2 dB at tt against a mean of 87.2 dB, with the worst cases at residuals within a fraction of a femtofarad of zero, where CO / (CREF + CHR) = 1/3 parks the sine's lower peak on an idle tone. Three dither plates stepped by the sequencer's LFSR, moving only while SNS sits on SP, lift the worst case by about 2 dB at the same mean. In the frame model at tt, 300 fF of span gave a worst case 0.1 to 0.4 dB lower than 200 fF, and second-order-shaped dither (plates that carry d(n) - 2 d(n-1) + d(n-2)) lowered both the worst case and the mean, by 0.6 to 3 dB from 300 to 900 fF.
+
+**VREF term counted twice.** The first VREF term of the model took each of the four samples of a frame as a full plate charge at the input, where a charge on one summing node is half of it, and read 4 times the variance (34 uV then cost 4.7 dB instead of about 1.2 dB). Each sample is (C_plates / 2) v / (2 VREF) at the input, which a unit test now holds.
 
 **Integrator read after the chop swap.** The first calibration frames read OP - ON late in clock 1, and the step of a frame came out at 30 mV for 0.45 pF of plate capacitance at tt, 40% short of the 50 mV that the strobe sees. After the chop swap the integrator reads low by about 40% of its state until SNS closes onto a summing node, and the charge is all there again by the end of the first transfer. The model bench reads OP - ON in clock 15, after both transfers, where the comparator reads it.
 

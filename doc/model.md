@@ -6,28 +6,36 @@ The model steps the first-order loop one frame at a time at 60 kHz, with paramet
 
 The state x is OP - ON at the strobe. In frame n the net plate capacitance is
 
-    C_n = CB + dC_n + CO - CR - CT(code)
+    C_n = CB + dC_n + CO - CR - CT(code) + D(n) - D(n-1) + nu_n
 
-and the loop is
+where D(n) is the dither level of frame n (below) and nu_n the frame's input-referred noise. The loop is
 
     b_n     = 1 if x_n > V_cmp, else 0
-    x_{n+1} = (1 - lambda) x_n + k (C_n - b_n (CREF + CHR) + nu_n) + q_inj(c_n)
+    x_{n+1} = (1 - lambda) x_n + k (C_n - b_n (CREF + CHR) + e_b(C_n - C0)) + q_inj(c_n)
 
 with b_0 = 0 and x_0 = x_rel, as the sequencer and the integrator reset leave them. The chop phase c_n alternates 0, 1, 0 while chopping and stays 0 with chop_en low.
 
 | Term | Meaning | Value |
 |---|---|---|
 | k | step of OP - ON per farad of net plate capacitance and frame | measured, 2 VREF s / CINT with s the integrated share |
+| e_b | deviation of the frame step with FB = b from the straight step, as input capacitance, a quadratic about C0 | measured in steady state by the frame-transfer bench; zero in the mismatch samples |
 | lambda | leak per frame | C_SNS / (A CINT), because each half frame the tie dumps the sense node's copy of the virtual-ground error |
 | q_inj(c) | change of OP - ON over a frame with no plate charge, per chop phase | measured, switch and chopper injection, the OTA offset times C_SNS, and any differential leakage |
 | V_cmp | comparator threshold at OP - ON | the preamplifier's input offset |
-| nu_n | input-referred noise of the frame | below |
+| D(n) | dither level, half the capacitance of the dither plates set in frame n | the sequencer's LFSR bits, weighted by the plates' measured capacitance |
+
+The dither plates move only in clock 3, while SNS sits on SP, from the level of the frame before. Their charge reaches one summing node, which is half the differential charge of a plate of the same size that moves in both halves, so D(n) is half the capacitance of the plates set. The loop integrates D(n) - D(n-1), so the comparator sees D(n), white and spanning about 200 fF, while the output carries the dither shaped like the loop's own quantisation error. The sequence is the sequencer's: a 23-bit LFSR (x^23 + x^18 + 1, seed 0x5A5A5A) stepped three times in clock 3 of every converting frame, whose three lowest bits set the plates. The sequencer restarts the integrator reset after a run of eight equal decisions, so the model reports its longest run.
 
 The noise of a frame, referred to input capacitance, is
 
-    nu_n = (C_SNS / VREF) [ w_open (sigma (g1 - g2) + 2 s_n d_n) + w_tie sqrt(kT / C_SNS) (g3 - g4) ]
+    nu_n = (C_SNS / VREF) [ w_open (sqrt(sigma^2 + v_cm^2) (g1 - g2) + 2 s_n d_n) + w_tie sqrt(kT / C_SNS + v_cm^2) (g3 - g4) ]
+           + (C_pl / (2 VREF)) v_ref g5
 
-where g1 to g4 are independent unit normal samples, sigma is the sense-node noise of one transfer opening, d_n is the differential flicker at the summing nodes with the one-sided density S_d(1 Hz) (1 Hz / f), and s_n is the chopper's sign (+1 always when unchopped). The two openings of a frame see +d and -d on opposite summing nodes, so the flicker adds and only the chopper moves it to 30 kHz. The weights w_open and w_tie are the charge model's of the noise budget (`sample_weights` in `benches/noise_budget.py`), taken with the measured C_SNS, CINT and CK. Every sequence is drawn from numpy's generator with seed 1, and the flicker is white noise shaped in the frequency domain.
+where g1 to g5 are independent unit normal samples, sigma is the sense-node noise of one transfer opening, d_n is the differential flicker at the summing nodes with the one-sided density S_d(1 Hz) (1 Hz / f), and s_n is the chopper's sign (+1 always when unchopped). The two openings of a frame see +d and -d on opposite summing nodes, so the flicker adds and only the chopper moves it to 30 kHz. The weights w_open and w_tie are the charge model's of the noise budget (`sample_weights` in `benches/noise_budget.py`), taken with the measured C_SNS, CINT and CK.
+
+VCM reaches each opening through the summing nodes and each tie sample directly, with its sampled noise v_cm. VREF is sampled four times a frame, twice as the tie opens and twice as a transfer opens, each time by the plates then at VREF, about half of the plate capacitance C_pl. A sample v on C_pl / 2 puts C_pl v / 2 on one summing node, which is C_pl v / (4 VREF) at the input, and four of them give the last term. Both are counted as independent samples, which overstates noise slower than a frame. The model takes v_ref and v_cm at the limits of the datasheet's operating conditions, 10 uV and 5 uV rms.
+
+The noise records are drawn from numpy's generator with the case's seed, and the flicker is white noise shaped in the frequency domain.
 
 ## Parameters
 
@@ -53,17 +61,23 @@ The mismatch runs draw each deck's sample from the same seed, but the OTA decks 
 
 | Figure | Definition |
 |---|---|
-| `sndr_db` | a sine of 0.3 pF peak to peak about dC = 0.15 pF, chopped, with noise; 4096 frames dropped, then 2^19 frames (8.74 s) through a Hann window; the tone on bin 23 (2.63 Hz); signal in bins 21 to 25, noise and distortion in bins 3 to 87 (10 Hz, OSR 3000) less the signal bins; the worst of baselines of 4.5, 5.0 and 5.5 pF, each with its own searched code and its own C_SNS |
+| `sndr_db` | the worst SNDR of a sweep of 384 cases: a sine of 0.3 pF peak to peak about dC = 0.15 pF, chopped and dithered, with noise and the reference noise at its limits; 4096 frames dropped, then 2^19 frames (8.74 s) through a Hann window; signal in the tone's bin and two on each side, noise and distortion in bins 3 to 87 (10 Hz, OSR 3000) less the signal bins, with the 8 bins of dc and the signal filled at the mean density of the other 80; over baselines of 4.5, 5.0 and 5.5 pF, each moved in 8 steps of an eighth of the trim unit so that the residual after its own searched code covers a whole step, tones on bins 13, 23, 41 and 67 (1.5, 2.6, 4.7 and 7.7 Hz) and seeds 1 to 4, each baseline with its own C_SNS |
+| `sndr_mean_db`, `sndr_worst_*` | the mean of the same cases, and the baseline, residual, tone and seed of the worst |
+| `sndr_undithered_db`, `sndr_quiet_references_db` | the same sweep without the dither, and with VREF and VCM noiseless (corners only) |
+| `sndr_noiseless_db`, `sndr_noiseless_undithered_db` | the worst of the same baselines, residuals and tones without any noise, with the measured branches, dithered and not (corners only) |
+| `longest_run` | the longest run of equal decisions in any dithered case of the sweeps, against the sequencer's restart at 8 |
 | `baseline_trimmed_pct` | the largest residual baseline CB - CR - CT(code) + q_inj / k over baselines of 4.5 to 5.5 pF in 1 fF steps, as a share of the 0.3 pF span, with the code that puts the converter's zero nearest |
 | `baseline_untrimmed_pct` | the same with code 0 |
-| `chop_gain_db` | the output density between 0.5 and 2 Hz at dC = 0.15 pF, unchopped over chopped, with the same seed |
+| `chop_gain_db` | the output density between 0.5 and 2 Hz at dC = 0.15 pF, unchopped over chopped with the same seed, the mean over seeds 1 to 6 (the least and greatest printed beside it) |
 | `density_gap_pct` (loop bench) | the model's density over the same 48 decisions from the same start, noiseless, with the parameters that the loop bench measures in its own run, against the transistors' density, in percent of the density's full scale of 0 to 1 (the 0.9 pF of CREF + CHR, so 1% is 9 fF and one decision is 2.08%) |
 
-The loop bench measures its parameters in the session of its trim search, so its model sees the same mismatch sample as its transient. Its comparison leaves out the noise, because the transient is noiseless.
+The loop bench measures its parameters in the session of its trim search, so its model sees the same mismatch sample as its transient. Its comparison leaves out the noise, because the transient is noiseless, and it runs the sequencer's own dither sequence from the first converting frame.
+
+The cases of a sweep run side by side, one numpy vector a frame across all of them, so a 384-case sweep takes about half a minute. `make sweep` runs a denser one (16 residual steps, 9 tones, 8 seeds, 3456 cases a corner) from the parameters that the last `signoff run` saved at each corner.
 
 ## Left out
 
-The model has no slewing or settling nonlinearity (the calibration frames are linear in the plate charge to within 1 fF), no comparator noise or latch offset (both are shaped by the loop), no noise on VCM or VREF, and no common-mode leakage, which the project's loop_leak rows hold on the transistors. Its C_SNS holds no switch or wire capacitance.
+The model has no comparator noise or latch offset (both are shaped by the loop) and no common-mode leakage, which the project's loop_leak rows hold on the transistors. Its C_SNS holds no switch or wire capacitance. The mismatch samples step the loop with the straight step, without measured branches. The dither's common-mode share returns over the frames after a step (a step reads about 5% high in its own frame, and the excess returns), and the model takes each plate as half its capacitance, which is what the charge sums to. The reference noise is counted as independent samples, which overstates noise slower than a frame.
 
 ## Results
 
@@ -97,4 +111,4 @@ The noise budget (`doc/noise_budget.md`) estimated the SNDR from the sense-node 
 
 ### Chopper gain at 1 Hz
 
-The stretch row asks for the input-referred noise at 1 Hz to be at least 20 dB below the same circuit unchopped, and the model gives 11.8 to 15.8 dB. Unchopped, the OTA's differential flicker adds w_open 2 C_SNS S_d(1 Hz)^(1/2) / VREF, about 5.8 aF/sqrt(Hz) at tt, to a white floor of about 1.1 aF/sqrt(Hz) from the tie's kT/C and the openings' sampled OTA noise, which chopping leaves in place. The ratio is therefore set by how far the OTA's flicker at 1 Hz rises above the converter's white floor, and the large input pair that keeps the OTA's flicker low also keeps that ratio near 14 dB. The kT/C part of the floor belongs to the sensor's capacitance and cannot be lowered, so the row would be reached by a noisier OTA rather than a better converter, and it stays unmet.
+The stretch row asks for the input-referred noise at 1 Hz to be at least 20 dB below the same circuit unchopped. One seed scatters by several dB, because the band of 0.5 to 2 Hz holds 13 bins, so the figure is the mean over six seeds. Unchopped, the OTA's differential flicker adds w_open 2 C_SNS S_d(1 Hz)^(1/2) / VREF, about 5.8 aF/sqrt(Hz) at tt, to a white floor that chopping leaves in place. That floor is about 35% the tie's kT/C and 65% the sampled OTA noise of the two openings, and about 55% of the sense-node noise at tt is the summing nodes' common mode, which the two openings of a frame, seven clocks apart, sample on opposite summing nodes and so do not cancel. The ratio is therefore set by how far the OTA's flicker at 1 Hz rises above that floor. The large input pair that keeps the flicker low keeps the ratio near 14 dB, and only a quieter common mode at the summing nodes would raise it, together with the SNDR. The row stays unmet.
