@@ -27,7 +27,7 @@ crossings() {
   commit=$(describe)
 
   # blocks on two cores and the whole loop on a third
-  "$SIGNOFF" sim crossings/padchop_crossings.toml startup ota_ac ota_noise ota_start comparator transfer trim_span \
+  "$SIGNOFF" sim crossings/padchop_crossings.toml startup ota_ac ota_noise ota_start comparator frame_transfer trim_span \
     --corner "$CROSSINGS" --samples 0 -j 2 --out "$out/blocks" >"$out/blocks.log" 2>&1 &
   blocks=$!
   "$SIGNOFF" sim crossings/padchop_crossings.toml loop \

@@ -62,7 +62,7 @@ Second review
      - The input common mode floats, so a plate charge Q also lifts both summing nodes. With CINT of 5 pF only 2 CINT / (2 CINT + C_SNS) = 0.44 of Q is integrated in a half frame, and the input-referred kT/C noise rises by 1 / sqrt(0.44).
      - high
      - CINT is 25 pF a side. The transfer bench measures a share of 0.818 at tt (0.454 with 5 pF). The model's calibration frames measure the step of a whole frame on the transistors, so the share enters its charge equation as measured.
-     - ``transfer`` (share of the plate charge integrated in one half frame), *model*
+     - ``frame_transfer`` (transfer_share, the share in steady state; the half-frame bench that measured 0.818 was replaced by it), *model*
    * - 2
      - The bench sensor was made of kit capacitors that shrink with the on-chip ones, which hid a short trim range and loop overload at cap low. A real 5.5 pF baseline against a 4.5 pF CR needs 1.0 pF of trim there.
      - high
@@ -176,8 +176,8 @@ A second fresh reviewer read only the specification and the plan with the tie, a
    * - 18
      - The slower differential loop leaves 1.4% of the step at the opening of a transfer at ss (the plan asked for 1e-4), and the charge model's weights assume full settling.
      - low
-     - The residual is linear in the plate charge, so it scales the sensor and reference charge alike. ``transfer`` prints it, and the model's calibration frames measure the step of a whole frame, residual included.
-     - ``transfer`` (transfer_settle_pct), *model*
+     - The residual is linear in the plate charge, so it scales the sensor and reference charge alike. The half-frame bench printed it until the steady-state frame-transfer bench replaced it, and the model's calibration frames measure the step of a whole frame, residual included.
+     - ``frame_transfer`` (branch slopes and curvature, which hold any residual that is not linear), *model*
 
 Review of the built converter
 -----------------------------
@@ -202,7 +202,7 @@ After the model, the sequencer's flow, the drawn OTA core and the datasheet were
      - The model stepped the loop with one gain k, checked linear to 1 fF, while a second harmonic of -84 dBc is 0.01 fF of transfer error. The two FB branches differ in slope by 0.4%, with a curvature in each that nearly cancels it.
      - high
      - A steady-state frame-transfer bench measures both branches at five values of dC after eight frames from reset, and the model steps the loop with them and prints the transfer-limited SNDR without noise.
-     - ``frame_transfer`` at every corner; *model* (sndr_noiseless_db with the measured branches)
+     - ``frame_transfer`` at every corner (branch slopes and curvature, transfer_dev_af, and sndr_transfer_noiseless_db: the frame model at the bench's corner stepped with the measured branches, beside sndr_straight_noiseless_db with one straight step)
    * - 21
      - No term held the noise of VREF or VCM. About 6 pF of plates sample VREF four times a frame, and the tie and the summing nodes sample VCM.
      - medium

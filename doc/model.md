@@ -18,7 +18,7 @@ with b_0 = 0 and x_0 = x_rel, as the sequencer and the integrator reset leave th
 | Term | Meaning | Value |
 |---|---|---|
 | k | step of OP - ON per farad of net plate capacitance and frame | measured, 2 VREF s / CINT with s the integrated share |
-| e_b | deviation of the frame step with FB = b from the straight step, as input capacitance, a quadratic about C0 | measured in steady state by the frame-transfer bench; zero in the mismatch samples |
+| e_b | deviation of the frame step with FB = b from the straight step, as input capacitance, a quadratic about C0 | measured in steady state by the frame-transfer bench, which steps the model with it at its own corner; zero in the model bench |
 | lambda | leak per frame | C_SNS / (A CINT), because each half frame the tie dumps the sense node's copy of the virtual-ground error |
 | q_inj(c) | change of OP - ON over a frame with no plate charge, per chop phase | measured, switch and chopper injection, the OTA offset times C_SNS, and any differential leakage |
 | V_cmp | comparator threshold at OP - ON | the preamplifier's input offset |
@@ -57,6 +57,12 @@ The calibration frames are, after the frame that carries the reset release, two 
 
 The mismatch runs draw each deck's sample from the same seed, but the OTA decks hold other devices than the whole converter, so the OTA's gain and noise come from a draw of their own. The figures that mismatch moves most (trim weights, CO, CREF, CHR, the injection) come from the whole converter.
 
+## The transfer in steady state
+
+The frame-transfer bench (`benches/frame_transfer.py`) clocks the whole converter from the board with FB set by an ideal first-order loop, so that the integrator swings as in conversion, and reads OP - ON in clock 15 of every frame. After eight frames at dC = 0 it holds dC at 0, 75, 150, 225 and 300 fF for six frames each, changing it in clock 0 while SNS is tied to VCM, and leaves out the frame in which dC changes. A least-squares fit gives each branch (FB low and FB high) as offset + slope dC + curvature dC^2, with one chop ripple (a frame in chop phase 0 steps by +r, one in phase 1 by -r) and one memory of the decision before. It prints both branches, their slope difference, the transfer's largest deviation from its best straight line over the span, found from (1 - rho) low(dC) + rho high(dC) = 0, and the fit's residual. The bench then calibrates the model at its corner as the model bench does and runs the noiseless dithered sweep twice, with one straight step and with the measured branches. Each branch enters as e_b(u) = (s_b / s - 1) u + (c_b / s) u^2, with s the mean slope of the two branches and u the net plate capacitance less its value at dC = 0 and the nominal baseline, so only the branches' shape is added and the offsets stay with the calibration frames.
+
+The transistor run is at reltol 1e-4 with a 50 ns step limit; at tt its steps agree with a run at reltol 1e-5 and 20 ns within 1.6 uV and its fitted branches within 0.5 uV. The share row reads the difference of the FB-low (and FB-high) steps at 0 and 0.3 pF, k CINT / (2 VREF) per unit plate charge, and takes the smaller branch.
+
 ## Figures
 
 | Figure | Definition |
@@ -64,7 +70,8 @@ The mismatch runs draw each deck's sample from the same seed, but the OTA decks 
 | `sndr_db` | the worst SNDR of a sweep of 384 cases: a sine of 0.3 pF peak to peak about dC = 0.15 pF, chopped and dithered, with noise and the reference noise at its limits; 4096 frames dropped, then 2^19 frames (8.74 s) through a Hann window; signal in the tone's bin and two on each side, noise and distortion in bins 3 to 87 (10 Hz, OSR 3000) less the signal bins, with the 8 bins of dc and the signal filled at the mean density of the other 80; over baselines of 4.5, 5.0 and 5.5 pF, each moved in 8 steps of an eighth of the trim unit so that the residual after its own searched code covers a whole step, tones on bins 13, 23, 41 and 67 (1.5, 2.6, 4.7 and 7.7 Hz) and seeds 1 to 4, each baseline with its own C_SNS |
 | `sndr_mean_db`, `sndr_worst_*` | the mean of the same cases, and the baseline, residual, tone and seed of the worst |
 | `sndr_undithered_db`, `sndr_quiet_references_db` | the same sweep without the dither, and with VREF and VCM noiseless (corners only) |
-| `sndr_noiseless_db`, `sndr_noiseless_undithered_db` | the worst of the same baselines, residuals and tones without any noise, with the measured branches, dithered and not (corners only) |
+| `sndr_noiseless_db`, `sndr_noiseless_undithered_db` | the worst of the same baselines, residuals and tones without any noise, with one straight step, dithered and not (corners only) |
+| `sndr_transfer_noiseless_db` (frame_transfer bench) | the worst of the same noiseless dithered sweep with the two branches that the bench measures at its corner (e_b above), beside `sndr_straight_noiseless_db`, the same sweep from the same calibration with one straight step |
 | `longest_run` | the longest run of equal decisions in any dithered case of the sweeps, against the sequencer's restart at 8 |
 | `baseline_trimmed_pct` | the largest residual baseline CB - CR - CT(code) + q_inj / k over baselines of 4.5 to 5.5 pF in 1 fF steps, as a share of the 0.3 pF span, with the code that puts the converter's zero nearest |
 | `baseline_untrimmed_pct` | the same with code 0 |
@@ -77,7 +84,7 @@ The cases of a sweep run side by side, one numpy vector a frame across all of th
 
 ## Left out
 
-The model has no comparator noise or latch offset (both are shaped by the loop) and no common-mode leakage, which the project's loop_leak rows hold on the transistors. Its C_SNS holds no switch or wire capacitance. The mismatch samples step the loop with the straight step, without measured branches. The dither's common-mode share returns over the frames after a step (a step reads about 5% high in its own frame, and the excess returns), and the model takes each plate as half its capacitance, which is what the charge sums to. The reference noise is counted as independent samples, which overstates noise slower than a frame.
+The model has no comparator noise or latch offset (both are shaped by the loop) and no common-mode leakage, which the project's loop_leak rows hold on the transistors. Its C_SNS holds no switch or wire capacitance. The model bench steps the loop with the straight step. The measured branches enter only the frame-transfer bench's noiseless figure, and without the memory of the decision before (a frame after FB high steps about 0.47 mV, 0.46% of the feedback step, less than one after FB low), which moves a little of the feedback charge into the next frame and is linear. The dither's common-mode share returns over the frames after a step (a step reads about 5% high in its own frame, and the excess returns), and the model takes each plate as half its capacitance, which is what the charge sums to. The reference noise is counted as independent samples, which overstates noise slower than a frame.
 
 ## Results
 
