@@ -1,5 +1,6 @@
 """The converter on its board in ngspice: sessions, decks and the block simulations of the model."""
 
+import dataclasses
 import math
 import os
 import re
@@ -113,6 +114,22 @@ def converting_start(release):
 def set_code(spice, code, vdd):
     for bit in range(measure.TRIM_BITS):
         spice.run(f"alter v_t{bit} dc={vdd if code >> bit & 1 else 0}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    """The run folder and the corner's settings that signoff gives a command bench."""
+    folder: Path
+    vdd: float
+    vref: float
+    vcm: float
+    temperature: float
+
+    @classmethod
+    def from_environment(cls):
+        return cls(Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VCM"]),
+                   float(os.environ["SIGNOFF_TEMP"]) + 273.15)
 
 
 def converter_lines(dc, release, baseline=5e-12, rearm=1.0, top=ROOT / "cells/padchop.spice"):

@@ -2,7 +2,6 @@
 SNDR that the frame model gives when it steps the loop with the measured branches."""
 
 import dataclasses
-import os
 import resource
 import sys
 from pathlib import Path
@@ -291,14 +290,14 @@ def measure_transfer(folder, vdd, vref, values=VALUES, deck_delta=None, per_valu
     }
 
 
-def transfer_sndr(found, folder, vdd, vref, vcm, temperature):
+def transfer_sndr(found, run):
     """Worst and mean noiseless SNDR over the model's sweep, with one straight step and with the
     measured branches, from the model's own calibration at this corner."""
-    ota = converter.ota_figures(folder, noise=False)
-    offset = converter.comparator_offset(folder, vdd, vcm)
-    blocks = converter.converter_figures(folder, vdd)
+    ota = converter.ota_figures(run.folder, noise=False)
+    offset = converter.comparator_offset(run.folder, run.vdd, run.vcm)
+    blocks = converter.converter_figures(run.folder, run.vdd)
     nominal = blocks["c_sensor"]
-    straight = converter.parameters(blocks, ota, offset, vref, temperature, noise=False)
+    straight = converter.parameters(blocks, ota, offset, run.vref, run.temperature, noise=False)
     code = model_figures.searched_code(straight, nominal)
     origin = float(frame_loop.input_capacitance(straight, nominal, code, 0.0, 1)[0])
     low, high = deviations(found["low"], found["high"])
@@ -312,12 +311,8 @@ def transfer_sndr(found, folder, vdd, vref, vcm, temperature):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vref = float(os.environ["SIGNOFF_VREF"])
-    vcm = float(os.environ["SIGNOFF_VCM"])
-    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    found = measure_transfer(folder, vdd, vref)
+    run = converter.Run.from_environment()
+    found = measure_transfer(run.folder, run.vdd, run.vref)
     low, high = found["low"], found["high"]
 
     # the share first, so that a converter too broken for the other figures still fails its row
@@ -349,7 +344,7 @@ def main():
         print(f"frame at {delta * 1e15:.1f} fF, FB {bit} after {previous}, chop {chop}, "
               f"from {state * 1e3:.2f} mV: step {step * 1e3:.5f} mV")
 
-    figures = transfer_sndr(found, folder, vdd, vref, vcm, temperature)
+    figures = transfer_sndr(found, run)
     print(f"sndr_straight_noiseless_db = {figures['straight'][0]:.2f}")
     print(f"sndr_straight_noiseless_mean_db = {figures['straight'][1]:.2f}")
     print(f"sndr_transfer_noiseless_db = {figures['measured'][0]:.2f}")

@@ -16,6 +16,9 @@ from converter import (FRAME, RESET_FRAMES, ROOT, TCLK, Ngspice, calibrate, comp
                        search_trim, set_code)
 
 DECISIONS = 48
+# ngspice's own step limit is the 20 ns print step; 100 ns gave the same 48 decisions and summing
+# common mode at tt in 15% less time, because the phase and clock edges are breakpoints anyway
+MAX_STEP = 100e-9
 SPAN_BASELINES = (4.5e-12, 4.75e-12, 5.0e-12, 5.25e-12, 5.5e-12)
 OVERLOAD_BASELINE = 5.5e-12
 OVERLOAD_FRAMES = 16
@@ -134,7 +137,7 @@ def convert(folder, vdd, dc, release, leak):
         set_code(spice, code, vdd)
         spice.run("save v(fb) v(valid) v(vcm) v(xdut.sp) v(xdut.sn) i(vdd_src) "
                   + " ".join(f"v(c{bit})" for bit in range(16)))
-        spice.run(f"tran 20n {stop:.6e}")
+        spice.run(f"tran 20n {stop:.6e} 0 {MAX_STEP:.3e}")
         spice.run(f"meas tran idd_mean avg i(vdd_src) from={converting:.6e} to={stop:.6e}")
         idd = spice.value("idd_mean")
         end = stop - TCLK
@@ -186,7 +189,7 @@ def overload(folder, vdd, dc, release, reset=False):
         spice.run("save v(fb) v(valid) v(vcm) v(xdut.sp) v(xdut.sn) v(overload) "
                   + " ".join(f"v(c{bit})" for bit in range(16)))
         spice.run(f"stop when time > {switch:.6e}")
-        spice.run(f"tran 20n {stop:.6e}")
+        spice.run(f"tran 20n {stop:.6e} 0 {MAX_STEP:.3e}")
         paused = spice.value("time[length(time)-1]")
         if not switch <= paused < switch + TCLK / 4:
             raise RuntimeError(f"the transient paused at {paused:.6e} s, not at the code change {switch:.6e} s")

@@ -37,11 +37,8 @@ def where(parameters, case, nominal):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vref = float(os.environ["SIGNOFF_VREF"])
-    vcm = float(os.environ["SIGNOFF_VCM"])
-    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    run = converter.Run.from_environment()
+    folder, vdd, vref, vcm, temperature = run.folder, run.vdd, run.vref, run.vcm, run.temperature
     corner = not os.environ.get("SIGNOFF_SEED")
 
     ota = converter.ota_figures(folder)

@@ -201,7 +201,7 @@ After the model, the sequencer's flow, the drawn OTA core and the datasheet were
    * - 20
      - The model stepped the loop with one gain k, checked linear to 1 fF, while a second harmonic of -84 dBc is 0.01 fF of transfer error. The two FB branches differ in slope by 0.4%, with a curvature in each that nearly cancels it.
      - high
-     - A steady-state frame-transfer bench measures both branches at five values of dC after eight frames from reset, and the model steps the loop with them and prints the transfer-limited SNDR without noise.
+     - A steady-state frame-transfer bench measures both branches at five values of dC after twelve frames from reset, and the model steps the loop with them and prints the transfer-limited SNDR without noise. Its fit resolves the transfer to 24 to 34 aF a frame, not the 10 aF that the row needs, so the item is open in ``signoff/pending`` (transfer_resolution).
      - ``frame_transfer`` at every corner (branch slopes and curvature, transfer_dev_af, and sndr_transfer_noiseless_db: the frame model at the bench's corner stepped with the measured branches, beside sndr_straight_noiseless_db with one straight step)
    * - 21
      - No term held the noise of VREF or VCM. About 6 pF of plates sample VREF four times a frame, and the tie and the summing nodes sample VCM.

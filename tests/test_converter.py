@@ -119,3 +119,27 @@ def test_phase_sources_hold_the_reset_state_for_the_ac_runs():
     lines = converter.phase_sources(START, 1.8)
     assert re.search(r"^v_rsti_a rsti_a 0 dc 1\.8 ", next(line for line in lines if "rsti_a" in line))
     assert all(" dc 0 " in line for line in lines if "rsti_a" not in line)
+
+
+CORNER = {"SIGNOFF_DIR": "/tmp/run", "SIGNOFF_VDD": "1.62", "SIGNOFF_VREF": "1.5", "SIGNOFF_VCM": "0.75",
+          "SIGNOFF_TEMP": "-20"}
+
+
+def test_run_reads_the_corner_from_the_environment(monkeypatch):
+    for name, value in CORNER.items():
+        monkeypatch.setenv(name, value)
+    run = converter.Run.from_environment()
+    assert run == converter.Run(Path("/tmp/run"), 1.62, 1.5, 0.75, pytest.approx(253.15))
+
+
+@pytest.mark.parametrize("broken", [("SIGNOFF_VREF", None), ("SIGNOFF_TEMP", "cold")])
+def test_run_refuses_a_missing_or_garbled_setting(monkeypatch, broken):
+    for name, value in CORNER.items():
+        monkeypatch.setenv(name, value)
+    name, value = broken
+    if value is None:
+        monkeypatch.delenv(name)
+    else:
+        monkeypatch.setenv(name, value)
+    with pytest.raises((KeyError, ValueError)):
+        converter.Run.from_environment()

@@ -81,55 +81,58 @@ The OTA core is drawn by `layout/ota.py` (klayout.db) and measures 278.8 by 456.
 
 ## Results
 
-Every figure below comes from `signoff run --release` of `signoff/padchop.toml` and `signoff/ota.toml` on commit fea7fd4, run outside CI (the release run). The OTA core is simulated from its extracted layout, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the frame model with parameters measured on the transistors at the same corner and sample, and their noise is an estimate from `.noise`. The datasheet (`doc/datasheet.md`) ends in the same figures.
+The figures below come from `signoff sim signoff/padchop.toml BENCH` run bench by bench at each row's corners and samples on the tree of commit cb285d2, outside CI (the dithered converter), except where the Source column names the release run: `signoff run --release` of `signoff/padchop.toml` and `signoff/ota.toml` on commit fea7fd4, whose OTA, bias and comparator have not changed since. The OTA core is simulated from its extracted layout, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the frame model with parameters measured on the transistors at the same corner and sample, and their noise is an estimate from `.noise`. The datasheet (`doc/datasheet.md`) ends in the same figures.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| SNDR in 10 Hz at OSR 3000, full-span sine | at least 84 dB | 85.89 dB | ss_cold (87.55 at tt, 87.32 at ff_hot) | model |
-| SNDR, typical with mismatch (8 samples) | at least 84 dB | 85.33 dB | tt | model |
-| Residual baseline after trim, 4.5 to 5.5 pF | at most 2% | 1.981% | ss_cold (1.627% at tt, 1.281% at ff_hot) | model |
-| Residual baseline after trim, with mismatch (8 samples) | at most 2% | 1.659% | tt | model |
+| SNDR in 10 Hz at OSR 3000, full-span sine, worst of a sweep of 384 cases (baselines 4.5, 5.0 and 5.5 pF, 8 residuals across a trim step, 4 tones, 4 seeds), references at their noise limits | at least 84 dB | 85.09 dB | ff_hot (85.54 at tt, 85.91 at ss_cold; means 86.74, 87.36 and 87.76 dB) | model |
+| SNDR, typical with mismatch (8 samples) | at least 84 dB | 85.36 dB | tt (85.36 to 85.98) | model |
+| Residual baseline after trim, 4.5 to 5.5 pF | at most 2% | 1.974% | ss_cold (1.630% at tt, 1.267% at ff_hot) | model |
+| Residual baseline after trim, with mismatch (8 samples) | at most 2% | 1.698% | tt | model |
 | Residual baseline before trim | reported | 333.1 to 333.4% | every corner | model |
-| 1 Hz noise, unchopped over chopped (stretch) | at least 20 dB | 11.8 dB, not met | ff_hot (13.9 at tt, 15.8 at ss_cold) | model |
-| Density over 48 decisions at 0.15 pF, typical | 0.46 to 0.54 | 0.500 | tt | loop |
-| Density, every corner | 0.44 to 0.56 | 0.542 | ff_hot (0.500 at tt and ss_cold) | loop |
-| Density, typical with mismatch (3 samples) | 0.46 to 0.54 | 0.500 | tt | loop |
+| 1 Hz noise, unchopped over chopped, mean of seeds 1 to 6 (stretch) | at least 20 dB | 11.58 dB, not met | ff_hot (13.74 at tt, 15.31 at ss_cold) | model |
+| Density over 48 decisions at 0.15 pF, typical | 0.46 to 0.54 | 0.521 | tt | loop |
+| Density, every corner | 0.44 to 0.56 | 0.542 | ff_hot (0.521 at tt, 0.500 at ss_cold) | loop |
+| Density, typical with mismatch (3 samples) | 0.46 to 0.54 | 0.521 | tt | loop |
 | Model density against transistors over the same 48 decisions | at most 4% | 0.0% | every corner | loop with the model |
-| Supply current, typical | at most 60 uA | 42.5 uA | tt | loop |
-| OTA DC gain under the integrator load | at least 70 dB | 83.1 dB | ss_cold | ota_ac |
-| Differential loop phase margin, worst of three states | at least 60 deg | 68.3 deg | ss_cold, in reset (77.0 at ff_hot) | ota_ac |
-| CMFB phase margin | at least 45 deg | 91.3 deg | ff_hot | ota_ac |
-| Bias start-up | at most 20 us | 4.68 us | ss_cold | startup (schematic) |
-| Bias start-up with mismatch (8 samples) | at most 20 us | 3.29 us | tt | startup (schematic) |
-| Sequencer testbench failures and unknown outputs | 0 | 0 and 0 | one run | Icarus, logic |
-| Sequencer routed by the stock OpenROAD flow, violations | 0 | 0 | one run | flow |
-| Sequencer worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.113 and 0.123 ns | one run | flow, the flow's own extraction |
-| Extracted OTA gain and phase margin (`signoff/ota.toml`) | 70 dB, 60 deg | 83.1 dB, 68.3 deg | ss_cold | ota_ac |
+| Supply current, typical | at most 60 uA | 42.5 uA | tt (32.9 at ss_cold, 58.5 at ff_hot) | loop |
+| OTA DC gain under the integrator load | at least 70 dB | 83.1 dB | ss_cold | ota_ac, release run |
+| Differential loop phase margin, worst of three states | at least 60 deg | 68.3 deg | ss_cold, in reset (77.0 at ff_hot) | ota_ac, release run |
+| CMFB phase margin | at least 45 deg | 91.3 deg | ff_hot | ota_ac, release run |
+| Bias start-up | at most 20 us | 4.68 us | ss_cold | startup (schematic), release run |
+| Bias start-up with mismatch (8 samples) | at most 20 us | 3.29 us | tt | startup (schematic), release run |
+| Sequencer testbench failures and unknown outputs | 0 | 0 and 0 | one run | Icarus, logic, on the tree of 6b34402 |
+| Sequencer routed by the stock OpenROAD flow, violations | 0 | 0 | one run | flow, on the tree of 6b34402 |
+| Sequencer worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.174 and 0.119 ns | one run | flow, the flow's own extraction, on the tree of 6b34402 |
+| Extracted OTA gain and phase margin (`signoff/ota.toml`) | 70 dB, 60 deg | 83.1 dB, 68.3 deg | ss_cold | ota_ac, release run |
 
-Both release runs ended as follows. `signoff/ota.toml` ended SIGNOFF PASS. `signoff/padchop.toml` ended SIGNOFF FAIL, because a release admits no open item and the project's overload_recovery row is a listed miss (below). Its four planted faults were caught: reset_gates_swapped by transfer_share, trim_msb_extra_unit by baseline_trimmed (2.61 to 3.90% against 2%), p1_overlaps_strobe by the sequencer testbench, and well_tie_open by LVS.
+The sweep's worst case lies at 5.5012 pF with -0.196 fF left after the code, a tone at 4.69 Hz and seed 1 at tt, at 5.0015 pF, +1.490 fF, 2.63 Hz and seed 1 at ss_cold, and at 5.5000 pF, +0.198 fF, 7.67 Hz and seed 1 at ff_hot. Without the dither the worst cases were 83.23, 83.35 and 84.64 dB, and without any noise 86.95, 83.67 and 90.39 dB against 91.50, 89.72 and 91.68 dB with it. `doc/model.md` gives the whole sweep, a denser one (85.09 to 85.76 dB over 3456 cases a corner) and mismatch at the extremes (84.94 to 86.18 dB).
 
-The span uses densities 0.33 to 0.67, so the 0.04 window of the density rows is 36 fF of input, 12% of the 0.3 pF span, and one decision in 48 is 18.75 fF. The density rows therefore catch a broken converter, not a gain error of a few percent. The model's agreement row and the transfer curve carry the accuracy: over dC of 0 to 0.3 pF at tt the model's density over the 48 decisions equals the transistors' at all six points (`make transfer` on commit bea9303, the same circuit and benches).
+The span uses densities 0.33 to 0.67, so the 0.04 window of the density rows is 36 fF of input, 12% of the 0.3 pF span, and one decision in 48 is 18.75 fF. The density rows therefore catch a broken converter, not a gain error of a few percent. The model's agreement row carries the accuracy of the model against the transistors, bit for bit over the same 48 decisions with the sequencer's dither; over dC of 0 to 0.3 pF at tt the model's density equalled the transistors' at all six points before the dither (`make transfer` on commit bea9303).
 
 The project's own rows hold the cases of the design reviews on the transistors.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Sense-node noise, `.noise` weighted for the two samples of a frame (an estimate) | at most 27.2 uV | 26.1 uV | ff_hot (21.6 at tt, 17.8 at ss_cold) | ota_noise |
-| OTA current within 1% before the reset ends | at most 58 us | 12.8 us | ss_cold | ota_start |
-| Share of the plate charge integrated in one half frame | at least 0.7 | 0.893 | tt | transfer |
-| Residual baseline after the trim search on the transistors, baselines 4.5 to 5.5 pF | at most 2% | 1.56% | tt | trim_span |
+| Sense-node noise, `.noise` weighted for the two samples of a frame (an estimate) | at most 27.2 uV | 26.1 uV | ff_hot (21.6 at tt, 17.8 at ss_cold) | ota_noise, release run |
+| OTA current within 1% before the reset ends | at most 58 us | 12.8 us | ss_cold | ota_start, release run |
+| Share of the plate charge that the integrator takes, steady-state frame steps at dC of 0 and 0.3 pF, the smaller branch | at least 0.7 | 0.936 | ff_hot (0.940 at tt, 0.942 at ss_cold) | frame_transfer |
+| Residual baseline after the trim search on the transistors, baselines 4.5 to 5.5 pF | at most 2% | 1.563% | tt (0.147% at ss_cold, 1.333% at ff_hot) | trim_span |
 | Sense node against VCM at the end of reset, from either rail | at most 5 mV | 0 mV | every corner | reset_sense |
-| Summing-node common mode with 1 nA drawn from each summing node | within 20 mV | -1.2 mV | ff_hot | loop_leak |
+| Summing-node common mode with 1 nA drawn from each summing node | within 20 mV | -2.52 mV | ff_hot | loop_leak |
 | Density with 1 nA drawn from each summing node | 0.44 to 0.56 | 0.542 | ff_hot | loop_leak |
-| Comparator wrong decisions at 0.5 mV | 0 | 0 | every corner | comparator (schematic) |
-| Comparator offset, 3 sigma of 8 samples | at most 10 mV | 3.3 mV | tt | comparator (schematic) |
-| VREF current with VDD stepped from its corner value to 0 V | at most 1 uA | 0.44 uA | ff_hot | vref_sequence |
-| Density over the 48 decisions after code 0 is replaced by the searched code, with a one-clock rst_n pulse | 0.44 to 0.56 | 0.500 | tt | overload_reset |
-| The same without the rst_n pulse (a listed miss) | 0.44 to 0.56 | 0.708 | tt | overload |
+| Comparator wrong decisions at 0.5 mV | 0 | 0 | every corner | comparator (schematic), release run |
+| Comparator offset, 3 sigma of 8 samples | at most 10 mV | 3.3 mV | tt | comparator (schematic), release run |
+| VREF current with VDD stepped from its corner value to 0 V | at most 1 uA | 0.53 uA | ff_hot (0.011 at tt, 0.0008 at ss_cold) | vref_sequence |
+| Density over the 48 decisions after code 0 is replaced by the searched code, without an rst_n pulse | 0.44 to 0.56 | 0.521 | tt | overload |
+| The same with a one-clock rst_n pulse | 0.44 to 0.56 | 0.521 | tt | overload_reset |
+| Longest run of equal decisions over the SNDR sweep (the sequencer restarts at 8) | at most 7 | 4 | ff_hot (3 at tt and ss_cold) | model |
 
-The model's SNDR lies within 0.4 dB of the noise budget's estimate at tt, 1.2 dB above it at ff_hot, where the measured sense-node capacitance is smaller than the budget assumed, and 1.9 dB below it at ss_cold, where the first-order loop's quantisation is tonal. `doc/model.md` gives the comparison.
+The frame-transfer bench also prints each branch's slope and curvature, the transfer's deviation from one straight line, and the noiseless SNDR of the model stepped with the measured branches. It fits the branches to 24 to 34 aF a frame, while the SNDR row hangs on the transfer at about 10 aF, so its deviation (3.1 to 16.4 aF over the corners) and its noiseless SNDR with the measured branches (79.4 to 84.5 dB, against 89.7 to 91.7 dB with one straight step) neither hold nor clear the row; the item is open in `signoff/pending`, and `doc/model.md` gives the figures.
 
-In the release run a whole-converter run took 482 to 612 s of ngspice CPU time, and an overload run 644 to 670 s, with seven others beside it. The spec rows took 1210 s and the faults 220 s on 8 cores, and the whole `.ci/run` took 25.3 minutes on a clean clone of commit 10c86fb, with the same spec table.
+The planted faults of the release run were caught as follows: reset_gates_swapped by transfer_share, trim_msb_extra_unit by baseline_trimmed (2.61 to 3.90% against 2%), p1_overlaps_strobe by the sequencer testbench, and well_tie_open by LVS. With transfer_share now in the frame-transfer bench, reset_gates_swapped fails its trim search at once (`signoff sim` of the patched copy at tt: the sensor reads 4.97 pF against a reference of 2.43 pF).
+
+A whole-converter run took 11 to 21 minutes (loop 919 to 1021 s of ngspice CPU time, overload_reset 1254 s) with seven other runs beside it on this machine's 8 cores, a model run about 4 minutes, and a frame-transfer run 8 to 11 minutes.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -137,7 +140,7 @@ Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow, and the whole loop at ff, 85 C, 1.62 V (`make crossings` on commit 3348a01, with the extracted OTA core and every other block as schematic). The table is in `doc/crossings.md`. Every row held at every crossing. The smallest margins were 64.2 deg of differential phase margin at ss, -20 C, 1.62 V with the passives low, and 25.9 uV of sense-node noise at ff, 85 C, 1.62 V against its 27.2 uV limit. The loop gave 0.542 at ff, 85 C, 1.62 V, with 56.9 uA of supply current.
 
-Mismatch at the extremes (`make mismatch` on the same commit, `doc/mismatch.md`) gave a loop density of 0.479 to 0.500 at ss_cold and 0.521 to 0.542 at ff_hot over three samples, none crossing the 0.44 to 0.56 rows. The comparator's offset stayed within -5.2 to 3.7 mV at 3 sigma of eight samples, the bias started within 4.70 us, and the OTA's offset with the choppers held still was 0.53 mV sigma at every corner, which the chopper moves to 30 kHz.
+Mismatch at the extremes (`make mismatch` on commit 6b34402 with the dither, `doc/mismatch.md`) gave a loop density of 0.500 at ss_cold and 0.542 at ff_hot in each of three samples, none crossing the 0.44 to 0.56 rows, and a model SNDR, worst of the row's sweep, of 85.69 to 86.18 dB at ss_cold and 84.94 to 85.47 dB at ff_hot over four samples. The comparator's offset stayed within -5.2 to 3.7 mV at 3 sigma of eight samples, the bias started within 4.70 us, and the OTA's offset with the choppers held still was 0.53 mV sigma at every corner, which the chopper moves to 30 kHz. The residual baseline after trim of those model samples was 1.979 to 2.039% at ss_cold, one of four above the 2% row; no row holds it with mismatch at the extremes yet, and the trim margin is the next piece of work. The crossings were not rerun with the dither.
 
 ## Tools and tests
 
@@ -151,12 +154,15 @@ The project needs the `signoff` sign-off command, ngspice 45 with its d_cosim co
 | `make logic` | the sequencer's self-checking testbench in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, under `build/flow/` |
 | `make crossings` | outside CI: each block's shortest bench at the corner crossings and the loop at ff, 85 C, 1.62 V, tabled in `build/crossings/crossings.md` |
-| `make mismatch` | outside CI: loop density, comparator offset, bias start-up and OTA offset with mismatch at ss_cold and ff_hot, tabled in `build/mismatch/mismatch.md` |
+| `make mismatch` | outside CI: loop density, the model's SNDR sweep, comparator offset, bias start-up and OTA offset with mismatch at ss_cold and ff_hot, tabled in `build/mismatch/mismatch.md` |
 | `make transfer` | outside CI: the whole converter at tt at dC of 0, 0.05, 0.1, 0.2, 0.25 and 0.3 pF, under `build/transfer/` |
+| `make sweep` | outside CI: the denser SNDR sweep (3456 cases a corner) from the model parameters that the last `signoff run signoff/padchop.toml` saved |
 | `make plots` | the datasheet's curves in `doc/` from the last `signoff run signoff/padchop.toml` and `make transfer` |
 
 The loop bench (`benches/loop.py`) sizes the bench sensor at each corner from the kit's MIM parameters, so the sensor keeps its stated capacitance while the on-chip capacitors move. It then searches the trim code in AC runs in the reset state, picks the nearest code over all 128, and runs the transient with the sequencer in d_cosim. At each corner it also clocks the model's calibration frames in the session of its search and compares the model's 48 decisions with the transistors'.
 
 The model of errors and noise (`benches/frame_loop.py`, `benches/model_figures.py`, run by `benches/model.py`) steps the loop frame by frame with parameters measured at its own corner and sample. Its equations, parameters and figures are in `doc/model.md`.
+
+The frame-transfer bench (`benches/frame_transfer.py`) clocks the whole converter from the board with FB set by an ideal first-order loop, fits the frame step of each FB level against dC in steady state, gives the share row from it, and steps the frame model with the measured branches for a noiseless SNDR (`doc/model.md`).
 
 The flow bench (`benches/flow.sh`) runs the stock OpenROAD flow on the sequencer with the configuration in `flow/`, then times the routed netlist in OpenSTA at the slow and the fast corner, one corner a session, with a 5% derate.

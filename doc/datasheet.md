@@ -66,39 +66,44 @@ padchop is a capacitance-to-digital converter for a differential MEMS pressure s
 | Sensor reference CR | 4.5 pF |
 | Electrode parasitic on SNS | 1 pF, with 1 pF on each of EXS and EXR |
 
-VCM must be quiet. The tie samples it four times a frame and the anchors pass it to the summing nodes, so its sampled noise must stay below about 6 uV rms at 85 C for its in-band term to stay under 1 aF.
+VCM and VREF must be quiet. The tie samples VCM twice a frame and the summing nodes pass it to the two openings, and about half of the 12 pF of plates sample VREF four times a frame. The SNDR figures below are taken with 5 uV rms of sampled noise on VCM and 10 uV rms on VREF, the operating limits (for example 30 nV/sqrt(Hz) behind 100 ohm and 100 nF on VCM, and behind 2 ohm and 1 uF on VREF); noiseless references add 0.4 dB to the worst case at tt.
 
 ## Electrical characteristics
 
-Unless a row says otherwise, every figure comes from the release run, `signoff run --release` of `signoff/padchop.toml` and `signoff/ota.toml` on commit fea7fd4, outside CI. Transistor figures come from the whole converter or the block's bench with the OTA core extracted from its layout and every other block as a schematic with estimated wire loads. Model figures come from the frame model (`doc/model.md`) with parameters measured on the transistors at the same corner and mismatch sample. Noise figures are estimates from `.noise`.
+Unless a row says otherwise, every figure comes from `signoff sim signoff/padchop.toml BENCH` run bench by bench at each row's corners and samples on the tree of commit cb285d2, outside CI. Rows marked "release run" come from `signoff run --release` of `signoff/padchop.toml` and `signoff/ota.toml` on commit fea7fd4, whose OTA, bias and comparator have not changed since. Transistor figures come from the whole converter or the block's bench with the OTA core extracted from its layout and every other block as a schematic with estimated wire loads. Model figures come from the frame model (`doc/model.md`) with parameters measured on the transistors at the same corner and mismatch sample. Noise figures are estimates from `.noise`.
 
 | Characteristic | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| SNDR | 10 Hz band, OSR 3000, full 0.3 pF sine, worst of baselines 4.5, 5.0 and 5.5 pF | 87.55 dB | 85.89 dB | 87.32 dB | at least 84 dB | model |
-| SNDR with mismatch | as above, 8 samples | 85.33 to 88.11 dB | | | at least 84 dB | model |
-| Residual baseline after trim | baselines 4.5 to 5.5 pF in 1 fF steps, share of the 0.3 pF span | 1.627% | 1.981% | 1.281% | at most 2% | model |
-| Residual baseline after trim with mismatch | as above, 8 samples | 1.633 to 1.659% | | | at most 2% | model |
+| SNDR, worst case | 10 Hz band, OSR 3000, full 0.3 pF sine, worst of 384 cases: baselines 4.5, 5.0 and 5.5 pF, 8 residuals across a trim step, tones at 1.5, 2.6, 4.7 and 7.7 Hz, 4 seeds; VREF and VCM noise at their limits | 85.54 dB | 85.91 dB | 85.09 dB | at least 84 dB | model |
+| SNDR, mean | the same 384 cases | 87.36 dB | 87.76 dB | 86.74 dB | | model |
+| SNDR with mismatch | worst case as above, 8 samples | 85.36 to 85.98 dB | 85.69 to 86.18 dB (4 samples, `make mismatch`) | 84.94 to 85.47 dB (4 samples, `make mismatch`) | at least 84 dB | model |
+| SNDR without noise | worst of the same baselines, residuals and tones | 91.50 dB | 89.72 dB | 91.68 dB | | model |
+| Residual baseline after trim | baselines 4.5 to 5.5 pF in 1 fF steps, share of the 0.3 pF span | 1.630% | 1.974% | 1.267% | at most 2% | model |
+| Residual baseline after trim with mismatch | as above, 8 samples at tt, 4 at the extremes (`make mismatch`) | 1.633 to 1.698% | 1.979 to 2.039% | 1.253 to 1.355% | at most 2% at tt | model |
 | Residual baseline before trim | code 0 | 333.1% | 333.3% | 333.4% | reported | model |
-| 1 Hz noise, unchopped over chopped | dC = 0.15 pF, 0.5 to 2 Hz | 13.9 dB | 15.8 dB | 11.8 dB | at least 20 dB (stretch, not met) | model |
-| Density | 48 decisions at dC = 0.15 pF, ideal 0.5 | 0.500 | 0.500 | 0.542 | 0.46 to 0.54 at tt, 0.44 to 0.56 | transistors |
-| Density with mismatch | as above, 3 samples | 0.500 | | | 0.46 to 0.54 | transistors |
-| Model against transistors | the same 48 decisions, share of the density's full scale | 0.0% | 0.0% | 0.0% | at most 4% | transistors and model |
-| Model against transistors across the span | dC of 0 to 0.3 pF in six points (`make transfer` on bea9303) | 0.0% | | | | transistors and model |
-| Supply current | converting | 42.5 uA | 32.9 uA | 58.3 uA | at most 60 uA at tt | transistors |
+| 1 Hz noise, unchopped over chopped | dC = 0.15 pF, 0.5 to 2 Hz, mean of 6 seeds | 13.7 dB | 15.3 dB | 11.6 dB | at least 20 dB (stretch, not met) | model |
+| Density | 48 decisions at dC = 0.15 pF, ideal 0.5 | 0.521 | 0.500 | 0.542 | 0.46 to 0.54 at tt, 0.44 to 0.56 | transistors |
+| Density with mismatch | as above, 3 samples | 0.521 | 0.500 (`make mismatch`) | 0.542 (`make mismatch`) | 0.46 to 0.54 at tt | transistors |
+| Model against transistors | the same 48 decisions with the dither, share of the density's full scale | 0.0% | 0.0% | 0.0% | at most 4% | transistors and model |
+| Supply current | converting | 42.5 uA | 32.9 uA | 58.5 uA | at most 60 uA at tt | transistors |
+| Integrated share of the plate charge | steady-state frame steps at dC of 0 and 0.3 pF, smaller branch | 0.940 | 0.942 | 0.936 | at least 0.7 | transistors |
+| Slope difference of the FB branches | steady state, high against low | 0.35% | 0.39% | 0.25% | | transistors |
 | Trim step | one unit, AC | 9.81 fF | 11.90 fF | 8.00 fF | | transistors |
-| OTA DC gain | under the integrator load | 83.6 dB | 83.1 dB | 81.3 dB | at least 70 dB at ss_cold | extracted OTA |
-| Differential phase margin | worst of SNS on SP, SNS open, reset closed | 76.8 deg | 68.3 deg | 77.0 deg | at least 60 deg | extracted OTA |
-| CMFB phase margin | | 93.4 deg | 95.8 deg | 91.3 deg | at least 45 deg | extracted OTA |
-| Sense-node noise | `.noise` of v(SNS), weighted for the two samples of a frame | 21.6 uV | 17.8 uV | 26.1 uV | at most 27.2 uV | extracted OTA |
-| Bias start-up | after a supply ramp from 0 V | 3.19 us | 4.68 us | 2.63 us | at most 20 us | schematic |
-| Bias start-up with mismatch | 8 samples | 3.29 us (worst) | | | at most 20 us | schematic |
-| Comparator offset | 3 sigma of 8 samples | 3.3 mV | | | at most 10 mV | schematic |
-| VREF current with VDD down | VDD from its corner value to 0 V, VREF at 1.5 V | 0.01 uA | 0.001 uA | 0.44 uA | at most 1 uA | transistors |
-| Sequencer | self-checking testbench and reset test in Icarus | 0 failures, 0 unknown outputs | | | 0 | RTL |
-| Sequencer layout | stock OpenROAD flow on sky130hd, 960 kHz, 5% derate | 0 violations, slack 0.113 ns slow and 0.123 ns fast | | | 0 violations, slack of at least 0 | flow, the flow's own extraction |
+| Dither plates | AC, D0 to D2 | 57, 114, 229 fF | 66, 132, 264 fF | 49, 98, 197 fF | | transistors |
+| OTA DC gain | under the integrator load | 83.6 dB | 83.1 dB | 81.3 dB | at least 70 dB at ss_cold | extracted OTA, release run |
+| Differential phase margin | worst of SNS on SP, SNS open, reset closed | 76.8 deg | 68.3 deg | 77.0 deg | at least 60 deg | extracted OTA, release run |
+| CMFB phase margin | | 93.4 deg | 95.8 deg | 91.3 deg | at least 45 deg | extracted OTA, release run |
+| Sense-node noise | `.noise` of v(SNS), weighted for the two samples of a frame | 21.6 uV | 17.8 uV | 26.1 uV | at most 27.2 uV | extracted OTA, release run |
+| Bias start-up | after a supply ramp from 0 V | 3.19 us | 4.68 us | 2.63 us | at most 20 us | schematic, release run |
+| Bias start-up with mismatch | 8 samples | 3.29 us (worst) | | | at most 20 us | schematic, release run |
+| Comparator offset | 3 sigma of 8 samples | 3.3 mV | | | at most 10 mV | schematic, release run |
+| VREF current with VDD down | VDD from its corner value to 0 V, VREF at 1.5 V | 0.011 uA | 0.0008 uA | 0.53 uA | at most 1 uA | transistors |
+| Recovery from overload | density over the 48 decisions after code 0 on a 5.5 pF baseline is replaced by the searched code, without an rst_n pulse | 0.521 | | | 0.44 to 0.56 | transistors |
+| Sequencer | self-checking testbench and reset test in Icarus | 0 failures, 0 unknown outputs | | | 0 | RTL, on the tree of 6b34402 |
+| Sequencer layout | stock OpenROAD flow on sky130hd, 960 kHz, 5% derate | 0 violations, slack 0.174 ns slow and 0.119 ns fast | | | 0 violations, slack of at least 0 | flow, the flow's own extraction, on the tree of 6b34402 |
 | OTA core area | as drawn | 127,170 um2 | | | | layout |
 
-The density window of 0.04 is 36 fF of input, and one decision in 48 is 18.75 fF, so the density rows hold the converter's function and the model's agreement and transfer curve hold its accuracy. The ss_cold SNDR is the lowest because the first-order loop's quantisation is tonal at that corner's capacitance ratios: without noise the model gives 88.5 dB there against 95.7 dB at tt.
+The density window of 0.04 is 36 fF of input, and one decision in 48 is 18.75 fF, so the density rows hold the converter's function and the model's agreement holds its accuracy against the transistors. The worst SNDR cases are tones of the first-order loop at residuals of a fraction of a trim step, which the dither plates lower: without them the worst cases were 83.2, 83.4 and 84.6 dB. The frame-transfer bench does not yet resolve the transfer's shape at the 10 aF that the SNDR hangs on (`doc/model.md`), so the SNDR is stated with one straight step.
 
 ## Frame timing
 
@@ -117,7 +122,7 @@ Each frame moves a differential charge of 2 VREF (CS + CO - CR - CT - FB (CREF +
 
 ## Trim procedure
 
-The trim code is found with the sensor at the pressure that is to read as the bottom of the span (dC = 0), where the ideal density is CO / (CREF + CHR) = 1/3. The code is written with rst_n low, or rst_n is pulsed for at least one clock after each write, because the integrator keeps whatever charge a wrong code has piled up. The density is then read from count over at least 3000 decisions (50 ms, so one decision is 0.3 fF), and the code whose density lies nearest the ideal is kept. A binary array with mismatch need not be monotonic, so the codes on either side of the best are tried as well. With the nearest code the residual baseline is at most half a step, which is 5.95 fF (1.98% of the span) at the high-capacitance corner.
+The trim code is found with the sensor at the pressure that is to read as the bottom of the span (dC = 0), where the ideal density is CO / (CREF + CHR) = 1/3. The code may be written at any time: the sequencer reads it through a two-flop synchroniser and restarts the integrator reset at the next frame boundary whenever it changes, so the charge that a wrong code piled up is cleared, and it restarts the reset by itself after a run of eight equal decisions (an overload, flagged on `overload` until rst_n). A one-clock rst_n pulse after a write does the same and is not needed. The count restarts only with rst_n, so the density is read from the change of count over a window after the write. The density is then read from count over at least 3000 decisions (50 ms, so one decision is 0.3 fF), and the code whose density lies nearest the ideal is kept. A binary array with mismatch need not be monotonic, so the codes on either side of the best are tried as well. With the nearest code the residual baseline is at most half a step, which is 5.95 fF (1.98% of the span) at the high-capacitance corner.
 
 ## Power sequencing
 
@@ -125,7 +130,7 @@ VREF may be present while VDD is down. The plate drivers and the trim pass devic
 
 ## Curves
 
-The curves are drawn by `doc/plots.py` (`make plots`) from the run folders of the release run and of `make transfer`.
+The curves are drawn by `doc/plots.py` (`make plots`) from the run folders of the release run and of `make transfer`, both on the converter before the dither plates; they have not been redrawn since.
 
 ![Model output spectrum](model_spectrum.png)
 

@@ -42,7 +42,7 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 
 **Timestep at a phase edge.** In one mismatch sample at tt the calibration transient stopped at P1's closing edge with a timestep too small at the EXR meter, where the sequencer in d_cosim had never stopped. The calibration frames are integrated with gear, which took 68 s for that sample, and the ngspice session now fails on a timestep message at once instead of at the first missing measurement.
 
-**Frame steps that remember the decision before.** The first fit of the steady-state frame steps (frame_transfer bench, tt, schematic with the extracted OTA) took each step as a quadratic in dC for each FB level plus a chop ripple, and left 132 uV rms of residual, with the two branch slopes 1.3% apart. Two effects were missing. A frame after one with FB low steps 0.47 mV more than one after FB high, a memory of the previous decision of 0.46% of the feedback step, which only moves a little of the feedback charge into the next frame and so is linear. And the frame in which dC changes steps about 40 uV short, carrying part of the change into the next frame, which a signal at a few hertz never does. The fit now has a term for the decision before and leaves out the frames in which dC changes, and its residual is 1.9 uV rms (17 aF of input), with the same figures at reltol 1e-5 and a 20 ns step limit within 0.5 uV. At reltol 1e-3 the steps scattered by about 3 uV, so the bench runs at 1e-4.
+**Frame steps that remember the decision before.** The first fit of the steady-state frame steps (frame_transfer bench, tt, schematic with the extracted OTA) took each step as a quadratic in dC for each FB level plus a chop ripple, and left 132 uV rms of residual, with the two branch slopes 1.3% apart. Two effects were missing. A frame after one with FB low steps 0.47 mV more than one after FB high, a memory of the previous decision of 0.46% of the feedback step, which only moves a little of the feedback charge into the next frame and so is linear. And the frame in which dC changes steps about 40 uV short, carrying part of the change into the next frame, which a signal at a few hertz never does. The fit now has a term for the decision before and leaves out the frames in which dC changes, and its residual is 1.9 uV rms (17 aF of input), with the same figures at reltol 1e-5 and a 20 ns step limit within 0.5 uV. At reltol 1e-3 the steps scattered by about 3 uV, so the bench runs at 1e-4. With the values of dC in rising order a slow drift over the run could read as curvature, and the transfer's deviation from a straight line read 15.3 aF at tt; with the values mixed (0.15, 0, 0.3, 0.075, 0.225 pF), twelve frames before the first read and terms for the chop ripple's change with FB and for the leak, it read 3.1 aF, with a residual of 2.4 to 4.3 uV (24 to 34 aF) over the corners. That is still more than the 10 aF that the SNDR row hangs on, so the item stays open.
 
 ## Sequencer flow
 

@@ -59,7 +59,7 @@ The mismatch runs draw each deck's sample from the same seed, but the OTA decks 
 
 ## The transfer in steady state
 
-The frame-transfer bench (`benches/frame_transfer.py`) clocks the whole converter from the board with FB set by an ideal first-order loop, so that the integrator swings as in conversion, and reads OP - ON in clock 15 of every frame. After eight frames at dC = 0 it holds dC at 0, 75, 150, 225 and 300 fF for six frames each, changing it in clock 0 while SNS is tied to VCM, and leaves out the frame in which dC changes. A least-squares fit gives each branch (FB low and FB high) as offset + slope dC + curvature dC^2, with one chop ripple (a frame in chop phase 0 steps by +r, one in phase 1 by -r) and one memory of the decision before. It prints both branches, their slope difference, the transfer's largest deviation from its best straight line over the span, found from (1 - rho) low(dC) + rho high(dC) = 0, and the fit's residual. The bench then calibrates the model at its corner as the model bench does and runs the noiseless dithered sweep twice, with one straight step and with the measured branches. Each branch enters as e_b(u) = (s_b / s - 1) u + (c_b / s) u^2, with s the mean slope of the two branches and u the net plate capacitance less its value at dC = 0 and the nominal baseline, so only the branches' shape is added and the offsets stay with the calibration frames.
+The frame-transfer bench (`benches/frame_transfer.py`) clocks the whole converter from the board with FB set by an ideal first-order loop, so that the integrator swings as in conversion, and reads OP - ON in clock 15 of every frame. After twelve frames at dC = 150 fF it holds dC at 150, 0, 300, 75 and 225 fF for seven frames each, out of order so that a slow drift over the run does not read as curvature, changing it in clock 0 while SNS is tied to VCM, and leaves out the frame in which dC changes. A least-squares fit gives each branch (FB low and FB high) as offset + slope dC + curvature dC^2, with the terms that do not bend the transfer fitted beside them: a chop ripple (a frame in chop phase 0 steps by +r, one in phase 1 by -r) and its change with FB, a memory of the decision before, and the leak of the state at the frame's start. It prints both branches, their slope difference, the transfer's largest deviation from its best straight line over the span, found from (1 - rho) low(dC) + rho high(dC) = 0, and the fit's residual. The bench then calibrates the model at its corner as the model bench does and runs the noiseless dithered sweep twice, with one straight step and with the measured branches. Each branch enters as e_b(u) = (s_b / s - 1) u + (c_b / s) u^2, with s the mean slope of the two branches and u the net plate capacitance less its value at dC = 0 and the nominal baseline, so only the branches' shape is added and the offsets stay with the calibration frames.
 
 The transistor run is at reltol 1e-4 with a 50 ns step limit; at tt its steps agree with a run at reltol 1e-5 and 20 ns within 1.6 uV and its fitted branches within 0.5 uV. The share row reads the difference of the FB-low (and FB-high) steps at 0 and 0.3 pF, k CINT / (2 VREF) per unit plate charge, and takes the smaller branch.
 
@@ -88,33 +88,43 @@ The model has no comparator noise or latch offset (both are shaped by the loop) 
 
 ## Results
 
-The figures below come from `signoff run --release` of `signoff/padchop.toml` on commit fea7fd4, outside CI, with the OTA core from its extracted layout and the other blocks from their schematics. The SNDR and the chopper's gain are estimates, because their noise comes from `.noise`.
+The figures below come from `signoff sim signoff/padchop.toml model` at each corner, and with 8 mismatch samples at tt, on the tree of commit cb285d2 (the model bench is the same as on 6b34402), outside CI, with the OTA core from its extracted layout and the other blocks from their schematics. The SNDR and the chopper's gain are estimates, because their noise comes from `.noise`. The sweep's worst case is the row's figure; the mean and the place of the worst are printed beside it.
 
 | Figure | tt | ss_cold | ff_hot | tt, 8 mismatch samples |
 |---|---|---|---|---|
-| SNDR, worst of baselines 4.5, 5.0 and 5.5 pF | 87.55 dB | 85.89 dB | 87.32 dB | 85.33 to 88.11 dB |
-| SNDR at baselines 4.5, 5.0, 5.5 pF | 89.07, 88.72, 87.55 dB | 85.89, 88.26, 88.22 dB | 88.03, 88.20, 87.32 dB | |
-| SNDR without noise, 5.0 pF | 95.69 dB | 88.49 dB | 95.15 dB | |
-| Residual baseline after trim | 1.627% | 1.981% | 1.281% | 1.633 to 1.659% |
+| SNDR, worst of the sweep (384 cases), dithered, references at their noise limits | 85.54 dB | 85.91 dB | 85.09 dB | 85.36 to 85.98 dB |
+| SNDR, mean of the sweep | 87.36 dB | 87.76 dB | 86.74 dB | |
+| Where the worst lies: baseline, residual after its code, tone, seed | 5.5012 pF, -0.196 fF, 4.69 Hz, 1 | 5.0015 pF, +1.490 fF, 2.63 Hz, 1 | 5.5000 pF, +0.198 fF, 7.67 Hz, 1 | |
+| The same sweep without the dither, worst and mean | 83.23, 87.20 dB | 83.35, 87.88 dB | 84.64, 86.77 dB | |
+| The same sweep with noiseless references, worst | 85.94 dB | 85.78 dB | 85.42 dB | |
+| Noiseless worst, dithered and undithered | 91.50, 86.95 dB | 89.72, 83.67 dB | 91.68, 90.39 dB | |
+| Longest run of equal decisions (restart at 8) | 3 | 3 | 4 | 3 |
+| Residual baseline after trim | 1.630% | 1.974% | 1.267% | 1.633 to 1.698% |
 | Residual baseline at code 0 | 333.1% | 333.3% | 333.4% | |
-| 1 Hz noise, unchopped over chopped | 13.9 dB | 15.8 dB | 11.8 dB | |
-| Density gap over 48 decisions (loop bench) | 0.0% | 0.0% | 0.0% | |
-| C_SNS | 13.10 pF | 13.52 pF | 12.72 pF | |
-| k CINT / (2 VREF), the integrated share of a frame | 0.940 | 0.938 | 0.938 | |
-| Static offset q_inj / k | -0.56 fF | -0.25 fF | 0.16 fF | |
-| Leak per frame | 3.5e-5 | 3.4e-5 | 4.9e-5 | |
+| 1 Hz noise, unchopped over chopped, mean of seeds 1 to 6 (least, greatest) | 13.74 dB (11.94, 15.58) | 15.31 dB (13.43, 17.39) | 11.58 dB (10.00, 13.21) | |
+| C_SNS | 13.50 pF | 13.98 pF | 13.06 pF | |
+| k CINT / (2 VREF), the integrated share of a frame | 0.938 | 0.936 | 0.937 | |
+| Static offset q_inj / k | -0.55 fF | -0.22 fF | 0.20 fF | |
+| Leak per frame | 3.6e-5 | 3.5e-5 | 5.1e-5 | |
+| Dither plates, AC | 57.2, 114.5, 229.0 fF | 66.1, 132.2, 264.5 fF | 49.2, 98.3, 196.6 fF | |
 
-The net plate capacitance that the calibration frames measure agrees with the AC runs within 0.7 fF at every corner. Across the span (`make transfer` at tt on commit bea9303, the same circuit and benches) the model's density over the 48 decisions equals the transistors' at all six points from dC = 0 to 0.3 pF.
+The dither lifts the worst case by 2.3 dB at tt, 2.6 dB at ss_cold and 0.5 dB at ff_hot, at the same mean, and without noise by 4.6, 6.1 and 1.3 dB: it removes more in tones than it adds to the white floor. The reference noise at its limits costs 0.4 dB at tt and 0.3 dB at ff_hot on the worst case, and nothing at ss_cold, where the worst case moved to another residual. Mismatch at the extremes (`make mismatch` on commit 6b34402, `doc/mismatch.md`, 4 samples a corner) gave worst cases of 85.69 to 86.18 dB at ss_cold and 84.94 to 85.47 dB at ff_hot.
+
+The denser sweep (`benches/sweep.py`, which `make sweep` runs, here on the parameters that the three model runs above saved: 3456 cases a corner, 16 residual steps, tones on bins 11 to 79, seeds 1 to 8) gave a worst case of 85.34 dB at tt (mean 87.67 dB; 5.5012 pF, -0.196 fF, 9.04 Hz, seed 1), 85.76 dB at ss_cold (mean 88.01 dB; 4.5089 pF, -3.193 fF, 4.69 Hz, seed 7) and 85.09 dB at ff_hot (mean 87.11 dB; 5.5000 pF, +0.198 fF, 7.67 Hz, seed 1), with longest runs of 3, 3 and 4. It moves the worst case by 0.2 dB or less from the row's sweep.
+
+The frame-transfer bench (`signoff sim signoff/padchop.toml frame_transfer` at each corner on the tree of commit cb285d2) measured the branches in steady state. Their slopes differ by 0.35% at tt, 0.39% at ss_cold and 0.25% at ff_hot, and each branch bends by -23 to -78 uV over the span (about -0.2 to -0.6 fF), mostly alike on both branches. The transfer's deviation from one straight line reads 3.1 aF at tt, 16.4 aF at ss_cold and 15.9 aF at ff_hot, against a fit residual of 24, 24 and 34 aF a frame, so the bench does not resolve the transfer's shape at the 10 aF that the row needs: at tt the deviation moved from 3 to 17 aF as other terms that do not bend the transfer entered the fit. With the measured branches the noiseless worst case reads 84.5 dB at tt, 79.4 dB at ss_cold and 82.5 dB at ff_hot, against 91.5, 89.7 and 91.7 dB with one straight step. The row's figure is taken with one straight step, and the item stays open in `signoff/pending`.
+
+The net plate capacitance that the calibration frames measure agrees with the AC runs within 0.7 fF at every corner. Across the span (`make transfer` at tt on commit bea9303, before the dither) the model's density over the 48 decisions equals the transistors' at all six points from dC = 0 to 0.3 pF.
 
 ### Against the noise budget
 
-The noise budget (`doc/noise_budget.md`) estimated the SNDR from the sense-node noise and the OTA gain with white quantisation noise and C_SNS of 14 pF. Its figures below are those of its own page. Recomputed from this run's sense-node noise and gain it gives 87.1, 87.8 and 86.2 dB, as the datasheet's noise-budget plot shows.
+The noise budget (`doc/noise_budget.md`) estimated the SNDR from the sense-node noise and the OTA gain with white quantisation noise, noiseless references and C_SNS of 14 pF. Its figures below are those of its own page. The sweep's mean is the figure to set beside it, because the budget holds no tones.
 
-| Corner | Budget | Model | Difference | Reason |
+| Corner | Budget | Model, mean of the sweep | Model, worst of the sweep | Reason for the gap |
 |---|---|---|---|---|
-| tt | 87.1 dB | 87.55 dB | +0.4 dB | |
-| ss_cold | 87.8 dB | 85.89 dB | -1.9 dB | The first-order loop's quantisation is tonal at this corner's ratios, which the budget counted as white noise. Without noise the model reaches only 88.5 dB at 5.0 pF, against 95.7 dB at tt, and the worst baseline (4.5 pF) reads 85.9 dB with noise while 5.0 and 5.5 pF read 88.3 and 88.2 dB. |
-| ff_hot | 86.1 dB | 87.32 dB | +1.2 dB | The measured C_SNS is 12.7 pF at cap low against the budget's 14 pF, which lowers the openings' term by 0.8 dB and the tie's by 0.4 dB. The model's band also counts 80 of the 87 bins below 10 Hz (bins 0 to 2 hold dc and the signal takes 5), which reads white noise 0.4 dB lower. |
+| tt | 87.1 dB | 87.36 dB | 85.54 dB | The worst case is a tone of the first-order loop that the dither lowers but does not remove, at a residual of -0.2 fF, where CO / (CREF + CHR) = 1/3 parks the sine's lower peak on the density-1/3 idle tone. The references' noise at its limits costs 0.3 dB on the mean. |
+| ss_cold | 87.8 dB | 87.76 dB | 85.91 dB | As at tt; the noiseless worst case is 89.7 dB, the lowest of the three corners. |
+| ff_hot | 86.1 dB | 86.74 dB | 85.09 dB | The measured C_SNS is 13.1 pF at cap low against the budget's 14 pF, which lowers the openings' and the tie's terms. |
 
 ### Chopper gain at 1 Hz
 
