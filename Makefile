@@ -50,7 +50,22 @@ unit:
 signoff:
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-test: build unit signoff
+# the unit tests and the small configurations run beside the converter's sign-off, which takes
+# every core for about 25 minutes; their logs are printed whole once each has ended
+test: build
+	@mkdir -p $(BUILD)/test
+	status=0; \
+	$(PYTHON) -m pytest -q tests > $(BUILD)/test/unit.log 2>&1 & unit=$$!; \
+	others=""; for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > $(BUILD)/test/$$name.log 2>&1 & others="$$others $$!:$$name"; \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$unit || status=1; echo "unit tests:"; cat $(BUILD)/test/unit.log; \
+	for job in $$others; do \
+	  wait $${job%%:*} || status=1; echo "$${job#*:}:"; cat $(BUILD)/test/$${job#*:}.log; \
+	done; \
+	exit $$status
 
 # outside CI: block benches at the corner crossings, and mismatch at the extremes, tabled under build/
 crossings: layout

@@ -172,20 +172,35 @@ def worst_share(low, high, integrator, vref):
     return shares + (min(shares),)
 
 
-def check_integrates(steps, bits, feedback, integrator, vref, share=0.1):
-    """Refuse a converter whose FB-low frames do not step OP - ON up and FB-high frames down by at
-    least `share` of the whole feedback charge 2 VREF CFB / CINT between them, before the rest of
-    the transient is spent on it."""
+class NotIntegrating(Exception):
+    """The converter does not integrate; share holds the share of the feedback charge measured."""
+
+    def __init__(self, share, message):
+        super().__init__(message)
+        self.share = share
+
+
+def feedback_share(steps, bits, feedback, integrator, vref):
+    """Share of the feedback plates' charge 2 VREF CFB that moves OP - ON, from the mean step of
+    the FB-low frames less that of the FB-high frames, over CFB / CINT."""
     low = [measure.finite(step, "step") for step, bit in zip(steps, bits) if bit == 0]
     high = [measure.finite(step, "step") for step, bit in zip(steps, bits) if bit == 1]
     if not low or not high:
         raise measure.MeasureError("the frames before the first change hold only one FB level")
-    apart = float(np.mean(low) - np.mean(high))
-    ideal = 2 * vref * feedback / integrator
-    if not (np.mean(low) > 0 > np.mean(high) and apart > share * ideal):
-        raise measure.MeasureError(
-            f"the converter does not integrate: FB low steps OP - ON by {np.mean(low) * 1e3:.3f} mV and "
-            f"FB high by {np.mean(high) * 1e3:.3f} mV, against {ideal * 1e3:.1f} mV apart for the whole charge")
+    for name, value in (("CFB", feedback), ("CINT", integrator), ("VREF", vref)):
+        if not measure.finite(value, name) > 0:
+            raise measure.MeasureError(f"{name} {value!r} must be positive")
+    return float(np.mean(low) - np.mean(high)) * integrator / (2 * vref * feedback), float(np.mean(low)), float(np.mean(high))
+
+
+def check_integrates(steps, bits, feedback, integrator, vref, least=0.1):
+    """Stop with NotIntegrating where the FB-low frames do not step OP - ON up and the FB-high
+    frames down with at least `least` of the feedback charge between them, before the rest of
+    the transient is spent on a broken converter."""
+    share, low, high = feedback_share(steps, bits, feedback, integrator, vref)
+    if not (low > 0 > high and share > least):
+        raise NotIntegrating(share, f"the converter does not integrate: FB low steps OP - ON by {low * 1e3:.3f} mV "
+                                    f"and FB high by {high * 1e3:.3f} mV, {share:.4f} of the feedback charge")
 
 
 def frame_states(spice, start, frames):
@@ -200,7 +215,7 @@ def frame_states(spice, start, frames):
     return states
 
 
-def measure_transfer(folder, vdd, vref, values=VALUES, deck_delta=None, per_value=FRAMES_PER_VALUE):
+def measure_transfer(folder, vdd, vref_nominal, values=VALUES, deck_delta=None, per_value=FRAMES_PER_VALUE):
     """Frame steps of the whole converter on its board, in a session of its own.
 
     The deck's dC capacitor is built at `deck_delta` (the first value unless given) and altered
@@ -221,7 +236,9 @@ def measure_transfer(folder, vdd, vref, values=VALUES, deck_delta=None, per_valu
         deck.write_text("\n".join(lines + converter.phase_sources(start, vdd, schedule=()) + [".end", ""]))
         spice = converter.Ngspice(folder, log)
         spice.run(f"source {deck}")
-        sensor, reference, weights, code, _ = converter.search_trim(spice, vdd)
+        # unchecked, so that a converter too broken to read its sensor in reset still reaches the
+        # transient and its share; the readings are printed
+        sensor, reference, weights, code, _ = converter.search_trim(spice, vdd, check=False)
         delta = converter.capacitance(spice, "v_meter_dc")
         spice.run(f"alter v_plate_a dc={vdd}")
         spice.run(f"alter v_fb_a dc={vdd}")
@@ -260,12 +277,18 @@ def measure_transfer(folder, vdd, vref, values=VALUES, deck_delta=None, per_valu
         spice.run(f"tran 20n {stop:.6e} 0 {MAX_STEP:.3e}")
         for index, (when, value) in enumerate(changes):
             paused = spice.value("time[length(time)-1]")
-            if not when <= paused < when + TCLK / 4:
+            # print gives the time to seven digits, so a pause at the change may read up to 0.1 ns early
+            if not when - 1e-10 <= paused < when + TCLK / 4:
                 raise RuntimeError(f"the transient paused at {paused:.6e} s, not at {when:.6e} s")
             if index == 0:
                 before = WARMUP_FRAMES + per_value
-                check_integrates(np.diff(frame_states(spice, start, before)), bits[:before], feedback,
-                                 integrator, vref)
+                try:
+                    check_integrates(np.diff(frame_states(spice, start, before)), bits[:before], feedback,
+                                     integrator, vref_nominal)
+                except NotIntegrating as stop:
+                    spice.close()
+                    raise NotIntegrating(stop.share, f"{stop} (the reset-state AC runs read CB = {sensor:.4e} F "
+                                                     f"and CR = {reference:.4e} F)") from None
             spice.run(f"alter @c.xcdc.c1[capacitance] = {value:.6e}")
             spice.run("delete all")
             if index + 1 < len(changes):
@@ -286,6 +309,7 @@ def measure_transfer(folder, vdd, vref, values=VALUES, deck_delta=None, per_valu
     return {
         "points": tuple(points), "low": low, "high": high, "others": others, "residual": residual,
         "c_plates": net, "c_feedback": feedback, "c_integrator": integrator, "vref": vref,
+        "c_sensor": sensor, "c_reference": reference,
         "code": code, "op_on_range": (lowest, highest),
     }
 
@@ -312,7 +336,15 @@ def transfer_sndr(found, run):
 
 def main():
     run = converter.Run.from_environment()
-    found = measure_transfer(run.folder, run.vdd, run.vref)
+    try:
+        found = measure_transfer(run.folder, run.vdd, run.vref)
+    except NotIntegrating as stop:
+        # the share row fails on the share that was measured; the branches of a converter that
+        # does not integrate mean nothing, so none is taken
+        print(f"transfer_share = {stop.share:.4f}")
+        print(f"{stop}: the share is that of the feedback charge over the frames before the first change of dC, "
+              "and no other figure is taken")
+        return
     low, high = found["low"], found["high"]
 
     # the share first, so that a converter too broken for the other figures still fails its row
@@ -337,6 +369,8 @@ def main():
     print(f"transfer_dev_af = {deviation * 1e18:.2f}")
     print(f"op_on_min_mv = {found['op_on_range'][0] * 1e3:.2f}")
     print(f"op_on_max_mv = {found['op_on_range'][1] * 1e3:.2f}")
+    print(f"c_sensor_ff = {found['c_sensor'] * 1e15:.3f}")
+    print(f"c_reference_ff = {found['c_reference'] * 1e15:.3f}")
     print(f"c_plates_ff = {found['c_plates'] * 1e15:.3f}")
     print(f"c_feedback_ff = {found['c_feedback'] * 1e15:.3f}")
     print(f"trim_code = {found['code']}")

@@ -21,7 +21,8 @@ DECISIONS = 48
 MAX_STEP = 100e-9
 SPAN_BASELINES = (4.5e-12, 4.75e-12, 5.0e-12, 5.25e-12, 5.5e-12)
 OVERLOAD_BASELINE = 5.5e-12
-OVERLOAD_FRAMES = 16
+# code 0 holds the loop for ten decisions, past the sequencer's restart at the eighth
+OVERLOAD_FRAMES = 12
 
 
 def write_decks(folder, vdd, dc, release, leak=None, sense_start=None, baseline=5e-12, rearm=1.0):
@@ -191,7 +192,8 @@ def overload(folder, vdd, dc, release, reset=False):
         spice.run(f"stop when time > {switch:.6e}")
         spice.run(f"tran 20n {stop:.6e} 0 {MAX_STEP:.3e}")
         paused = spice.value("time[length(time)-1]")
-        if not switch <= paused < switch + TCLK / 4:
+        # print gives the time to seven digits, so a pause at the code change may read up to 0.1 ns early
+        if not switch - 1e-10 <= paused < switch + TCLK / 4:
             raise RuntimeError(f"the transient paused at {paused:.6e} s, not at the code change {switch:.6e} s")
         set_code(spice, code, vdd)
         spice.run("delete all")

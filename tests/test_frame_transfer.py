@@ -186,12 +186,21 @@ def test_a_converter_that_integrates_passes_the_early_check():
     frame_transfer.check_integrates([0.034, -0.067, 0.033], [0, 1, 0], FEEDBACK, 25e-12, 1.5)
 
 
+def test_the_feedback_share_of_known_steps():
+    share, low, high = frame_transfer.feedback_share([0.034, -0.067, 0.032], [0, 1, 0], FEEDBACK, 25e-12, 1.5)
+    assert (low, high) == pytest.approx((0.033, -0.067))
+    assert share == pytest.approx(0.1 * 25e-12 / (3 * FEEDBACK), rel=1e-9)
+
+
 @pytest.mark.parametrize("steps", [[1e-5, -2e-5, 1.2e-5], [-0.034, 0.067, -0.033]])
-def test_a_shorted_or_inverted_integrator_fails_the_early_check(steps):
-    with pytest.raises(measure.MeasureError, match="does not integrate"):
+def test_a_shorted_or_inverted_integrator_stops_with_its_share(steps):
+    with pytest.raises(frame_transfer.NotIntegrating, match="does not integrate") as stop:
         frame_transfer.check_integrates(steps, [0, 1, 0], FEEDBACK, 25e-12, 1.5)
+    assert stop.value.share < 0.1
 
 
-def test_the_early_check_needs_both_levels():
+def test_the_early_check_needs_both_levels_and_positive_capacitances():
     with pytest.raises(measure.MeasureError, match="one FB level"):
         frame_transfer.check_integrates([0.034, 0.033], [0, 0], FEEDBACK, 25e-12, 1.5)
+    with pytest.raises(measure.MeasureError, match="CFB"):
+        frame_transfer.check_integrates([0.034, -0.067], [0, 1], -FEEDBACK, 25e-12, 1.5)

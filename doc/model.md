@@ -61,7 +61,7 @@ The mismatch runs draw each deck's sample from the same seed, but the OTA decks 
 
 The frame-transfer bench (`benches/frame_transfer.py`) clocks the whole converter from the board with FB set by an ideal first-order loop, so that the integrator swings as in conversion, and reads OP - ON in clock 15 of every frame. After twelve frames at dC = 150 fF it holds dC at 150, 0, 300, 75 and 225 fF for seven frames each, out of order so that a slow drift over the run does not read as curvature, changing it in clock 0 while SNS is tied to VCM, and leaves out the frame in which dC changes. A least-squares fit gives each branch (FB low and FB high) as offset + slope dC + curvature dC^2, with the terms that do not bend the transfer fitted beside them: a chop ripple (a frame in chop phase 0 steps by +r, one in phase 1 by -r) and its change with FB, a memory of the decision before, and the leak of the state at the frame's start. It prints both branches, their slope difference, the transfer's largest deviation from its best straight line over the span, found from (1 - rho) low(dC) + rho high(dC) = 0, and the fit's residual. The bench then calibrates the model at its corner as the model bench does and runs the noiseless dithered sweep twice, with one straight step and with the measured branches. Each branch enters as e_b(u) = (s_b / s - 1) u + (c_b / s) u^2, with s the mean slope of the two branches and u the net plate capacitance less its value at dC = 0 and the nominal baseline, so only the branches' shape is added and the offsets stay with the calibration frames.
 
-The transistor run is at reltol 1e-4 with a 50 ns step limit; at tt its steps agree with a run at reltol 1e-5 and 20 ns within 1.6 uV and its fitted branches within 0.5 uV. The share row reads the difference of the FB-low (and FB-high) steps at 0 and 0.3 pF, k CINT / (2 VREF) per unit plate charge, and takes the smaller branch.
+The transistor run is at reltol 1e-4 with a 50 ns step limit; at tt its steps agree with a run at reltol 1e-5 and 20 ns within 1.6 uV and its fitted branches within 0.5 uV. The share row reads the difference of the FB-low (and FB-high) steps at 0 and 0.3 pF, k CINT / (2 VREF) per unit plate charge, and takes the smaller branch. After the warm-up frames the bench checks that FB-low frames step OP - ON up and FB-high frames down by at least a tenth of the feedback charge; where they do not, it prints the share of the feedback charge over those frames as the share and takes no other figure.
 
 ## Figures
 
