@@ -86,13 +86,11 @@ def capacitance(spice, source):
     return -(current / drive).imag / (2 * math.pi * AC_FREQUENCY)
 
 
-def search_trim(spice, vdd, check=True):
-    """Sensor, baseline and bit weights from AC runs in the reset state, then the nearest code.
-
-    With check, a sensor or reference that reads outside the bench's values stops the run."""
+def search_trim(spice, vdd):
+    """Sensor, baseline and bit weights from AC runs in the reset state, then the nearest code."""
     sensor = capacitance(spice, "v_meter_cb")
     reference = capacitance(spice, "v_meter_cr")
-    if check and not (4e-12 < sensor < 6e-12 and 4.4e-12 < reference < 4.6e-12):
+    if not (4e-12 < sensor < 6e-12 and 4.4e-12 < reference < 4.6e-12):
         raise RuntimeError(f"sensor reads CB = {sensor:.4e} F, CR = {reference:.4e} F")
     plates = capacitance(spice, "vref_src")
     weights = []

@@ -32,6 +32,8 @@ MAX_STEP = 50e-9
 RELTOL = 1e-4
 
 BRANCH_TERMS = 3
+# CREF and the two CHR plates in the excitation block
+FEEDBACK_PLATES = ("xc_ref", "xc_hr1", "xc_hr2")
 
 
 def ideal_bits(inputs):
@@ -215,15 +217,42 @@ def frame_states(spice, start, frames):
     return states
 
 
+def unreadable_share(folder, lines, start, vdd, vref, feedback, integrator, reason):
+    """Share of the feedback charge of a converter whose reset-state AC runs cannot be read, from
+    the warm-up frames and one block more with FB alternating; raises NotIntegrating with it, or
+    RuntimeError where such a converter integrates after all, since it then has no schedule."""
+    frames = WARMUP_FRAMES + FRAMES_PER_VALUE
+    bits = [frame % 2 for frame in range(frames)]
+    deck = folder / "frame_transfer_unreadable.sp"
+    deck.write_text("\n".join(lines + converter.phase_sources(start, vdd, schedule=tuple((True, bit) for bit in bits))
+                              + [".end", ""]))
+    with open(folder / "frame_transfer_unreadable.log", "w") as log:
+        spice = converter.Ngspice(folder, log)
+        spice.run(f"source {deck}")
+        spice.run("alter @v_clk[pulse] = [ 0 0 1 1n 1n 1 2 ]")
+        spice.run("option method=gear")
+        spice.run(f"option reltol={RELTOL:g}")
+        spice.run("save v(xdut.op) v(xdut.on)")
+        spice.run(f"tran 20n {start + frames * FRAME * TCLK:.6e} 0 {MAX_STEP:.3e}")
+        states = frame_states(spice, start, frames)
+        spice.close()
+    try:
+        check_integrates(np.diff(states), bits, feedback, integrator, vref)
+    except NotIntegrating as broken:
+        raise NotIntegrating(broken.share, f"{broken} ({reason})") from None
+    raise RuntimeError(f"the reset-state AC runs could not be read ({reason}), yet the converter integrates")
+
+
 def measure_transfer(folder, vdd, vref_nominal, values=VALUES, deck_delta=None, per_value=FRAMES_PER_VALUE):
     """Frame steps of the whole converter on its board, in a session of its own.
 
     The deck's dC capacitor is built at `deck_delta` (the first value unless given) and altered
-    to each value in turn. Returns the points (dC, FB, chop phase, step, all SI), both branch
-    fits as (offset V, slope V/F, curvature V/F^2), the chop ripple (V), the net plate
-    capacitance at dC = 0 and the feedback capacitance from AC runs in the reset state, and
-    CINT, VREF, the trim code, the rms fit residual and the range of OP - ON over the frames
-    measured."""
+    to each value in turn. Returns the points (see frame_points, all SI), both branch fits as
+    (offset V, slope V/F, curvature V/F^2), the other fitted terms, the rms fit residual, the
+    net plate capacitance at dC = 0, the feedback capacitance, CB and CR from AC runs in the
+    reset state, CINT, the mean VREF of the transient, the trim code and the range of OP - ON
+    over the frames measured. Raises NotIntegrating after the warm-up frames where the converter
+    does not integrate, with the share of the feedback charge that it measured at `vref_nominal`."""
     folder = Path(folder)
     deck_delta = values[0] if deck_delta is None else deck_delta
     start = converter.converting_start(converter.RELEASE)
@@ -236,9 +265,16 @@ def measure_transfer(folder, vdd, vref_nominal, values=VALUES, deck_delta=None, 
         deck.write_text("\n".join(lines + converter.phase_sources(start, vdd, schedule=()) + [".end", ""]))
         spice = converter.Ngspice(folder, log)
         spice.run(f"source {deck}")
-        # unchecked, so that a converter too broken to read its sensor in reset still reaches the
-        # transient and its share; the readings are printed
-        sensor, reference, weights, code, _ = converter.search_trim(spice, vdd, check=False)
+        integrator = (converter.instance_sum(spice, "xcint1_{}", converter.INTEGRATOR_PLATES)
+                      + converter.instance_sum(spice, "xcint2_{}", converter.INTEGRATOR_PLATES)) / 2
+        try:
+            sensor, reference, weights, code, _ = converter.search_trim(spice, vdd)
+        except (RuntimeError, measure.MeasureError) as error:
+            # a converter too broken to read its sensor in reset still gets its share measured,
+            # with the feedback plates' own capacitance
+            drawn = sum(spice.value(f"@c.xdut.xexcite.{name}.c1[capacitance]") for name in FEEDBACK_PLATES)
+            spice.close()
+            unreadable_share(folder, lines, start, vdd, vref_nominal, drawn, integrator, str(error))
         delta = converter.capacitance(spice, "v_meter_dc")
         spice.run(f"alter v_plate_a dc={vdd}")
         spice.run(f"alter v_fb_a dc={vdd}")
@@ -246,8 +282,6 @@ def measure_transfer(folder, vdd, vref_nominal, values=VALUES, deck_delta=None, 
         spice.run("alter v_fb_a dc=0")
         feedback = converter.capacitance(spice, "vref_src") - without_feedback
         spice.run("alter v_plate_a dc=0")
-        integrator = (converter.instance_sum(spice, "xcint1_{}", converter.INTEGRATOR_PLATES)
-                      + converter.instance_sum(spice, "xcint2_{}", converter.INTEGRATOR_PLATES)) / 2
         spice.close()
     trim = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
     net = without_feedback - delta - reference - trim
@@ -285,10 +319,10 @@ def measure_transfer(folder, vdd, vref_nominal, values=VALUES, deck_delta=None, 
                 try:
                     check_integrates(np.diff(frame_states(spice, start, before)), bits[:before], feedback,
                                      integrator, vref_nominal)
-                except NotIntegrating as stop:
+                except NotIntegrating as broken:
                     spice.close()
-                    raise NotIntegrating(stop.share, f"{stop} (the reset-state AC runs read CB = {sensor:.4e} F "
-                                                     f"and CR = {reference:.4e} F)") from None
+                    raise NotIntegrating(broken.share, f"{broken} (the reset-state AC runs read CB = {sensor:.4e} F "
+                                                       f"and CR = {reference:.4e} F)") from None
             spice.run(f"alter @c.xcdc.c1[capacitance] = {value:.6e}")
             spice.run("delete all")
             if index + 1 < len(changes):
@@ -342,8 +376,7 @@ def main():
         # the share row fails on the share that was measured; the branches of a converter that
         # does not integrate mean nothing, so none is taken
         print(f"transfer_share = {stop.share:.4f}")
-        print(f"{stop}: the share is that of the feedback charge over the frames before the first change of dC, "
-              "and no other figure is taken")
+        print(f"{stop}: the share is that of the feedback charge over the first frames, and no other figure is taken")
         return
     low, high = found["low"], found["high"]
 

@@ -130,7 +130,7 @@ The project's own rows hold the cases of the design reviews on the transistors.
 
 The frame-transfer bench also prints each branch's slope and curvature, the transfer's deviation from one straight line, and the noiseless SNDR of the model stepped with the measured branches. It fits the branches to 24 to 34 aF a frame, while the SNDR row hangs on the transfer at about 10 aF, so its deviation (3.1 to 16.4 aF over the corners) and its noiseless SNDR with the measured branches (79.4 to 84.5 dB, against 89.7 to 91.7 dB with one straight step) neither hold nor clear the row; the item is open in `signoff/pending`, and `doc/model.md` gives the figures.
 
-The planted faults of the release run were caught as follows: reset_gates_swapped by transfer_share, trim_msb_extra_unit by baseline_trimmed (2.61 to 3.90% against 2%), p1_overlaps_strobe by the sequencer testbench, and well_tie_open by LVS. With transfer_share now in the frame-transfer bench, the patched copy of reset_gates_swapped reads CB = 4.97 pF and CR = 2.43 pF in its reset-state AC runs, and after the warm-up frames its FB-low and FB-high steps show a share of -0.024 of the feedback charge at tt, so the bench prints that share and stops (`signoff sim` of the patched copy at tt).
+The planted faults of the release run were caught as follows: reset_gates_swapped by transfer_share, trim_msb_extra_unit by baseline_trimmed (2.61 to 3.90% against 2%), p1_overlaps_strobe by the sequencer testbench, and well_tie_open by LVS. With transfer_share now in the frame-transfer bench, the patched copy of reset_gates_swapped reads a share of the feedback charge of -0.0003, -0.0010 and -0.0002 at tt, ss_cold and ff_hot over its first frames, and the bench prints that share and stops (`signoff sim` of the patched copy at the three corners, 2.4 minutes).
 
 A whole-converter run took 11 to 21 minutes (loop 919 to 1021 s of ngspice CPU time, overload_reset 1254 s) with seven other runs beside it on this machine's 8 cores, a model run about 4 minutes, and a frame-transfer run 8 to 11 minutes.
 

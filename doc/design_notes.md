@@ -44,7 +44,7 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 
 **Frame steps that remember the decision before.** The first fit of the steady-state frame steps (frame_transfer bench, tt, schematic with the extracted OTA) took each step as a quadratic in dC for each FB level plus a chop ripple, and left 132 uV rms of residual, with the two branch slopes 1.3% apart. Two effects were missing. A frame after one with FB low steps 0.47 mV more than one after FB high, a memory of the previous decision of 0.46% of the feedback step, which only moves a little of the feedback charge into the next frame and so is linear. And the frame in which dC changes steps about 40 uV short, carrying part of the change into the next frame, which a signal at a few hertz never does. The fit now has a term for the decision before and leaves out the frames in which dC changes, and its residual is 1.9 uV rms (17 aF of input), with the same figures at reltol 1e-5 and a 20 ns step limit within 0.5 uV. At reltol 1e-3 the steps scattered by about 3 uV, so the bench runs at 1e-4. With the values of dC in rising order a slow drift over the run could read as curvature, and the transfer's deviation from a straight line read 15.3 aF at tt; with the values mixed (0.15, 0, 0.3, 0.075, 0.225 pF), twelve frames before the first read and terms for the chop ripple's change with FB and for the leak, it read 3.1 aF, with a residual of 2.4 to 4.3 uV (24 to 34 aF) over the corners. That is still more than the 10 aF that the SNDR row hangs on, so the item stays open.
 
-**A planted fault that stopped the bench instead of failing its row.** With transfer_share in the frame-transfer bench, the reset_gates_swapped fault made the trim search's range check stop the run (CB read 4.97 pF and CR 2.43 pF in the broken reset state), so the row had no value and the fault check counted it as an error, not a catch (the first `.ci/run` on commit 65db9db). The bench now reads the sensor without the range check, prints the readings, and after the warm-up frames measures the share of the feedback charge from the FB-low and FB-high steps; where the converter does not integrate (at least a tenth of that charge, with the right signs) it prints that share as transfer_share and takes no other figure. The patched copy reads -0.024 at tt.
+**A planted fault that stopped the bench instead of failing its row.** With transfer_share in the frame-transfer bench, the reset_gates_swapped fault made the trim search's range check stop the run (CB read 4.97 pF and CR 2.43 pF in the broken reset state), so the row had no value and the fault check counted it as an error, not a catch (the first `.ci/run` on commit 65db9db). A first repair read the sensor without the range check and went on, but at ss_cold the broken reset state then gave a negative trim weight and the code search stopped instead (the second `.ci/run`, on commit 2c4ce06). Now, where the reset-state AC runs cannot be read, the bench clocks the warm-up frames and one block more with FB alternating and takes the feedback plates' capacitance from their instances; in either case, after the warm-up frames, where FB-low frames do not step OP - ON up and FB-high frames down by at least a tenth of the feedback charge, it prints that share as transfer_share and takes no other figure. The patched copy reads -0.0003, -0.0010 and -0.0002 at tt, ss_cold and ff_hot.
 
 ## Sequencer flow
 
