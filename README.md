@@ -132,7 +132,7 @@ The frame-transfer bench also prints each branch's slope and curvature, the tran
 
 The planted faults of the release run were caught as follows: reset_gates_swapped by transfer_share, trim_msb_extra_unit by baseline_trimmed (2.61 to 3.90% against 2%), p1_overlaps_strobe by the sequencer testbench, and well_tie_open by LVS. With transfer_share now in the frame-transfer bench, the patched copy of reset_gates_swapped reads a share of the feedback charge of -0.0003, -0.0010 and -0.0002 at tt, ss_cold and ff_hot over its first frames, and the bench prints that share and stops (`signoff sim` of the patched copy at the three corners, 2.4 minutes).
 
-A whole-converter run took 11 to 21 minutes (loop 919 to 1021 s of ngspice CPU time, overload_reset 1254 s) with seven other runs beside it on this machine's 8 cores, a model run about 4 minutes, and a frame-transfer run 8 to 11 minutes.
+In `.ci/run` on a clean clone of commit d9990d4 with an empty HOME (8 cores), the spec rows took 1376 s, the faults 418 s, and the whole run 1798 s (30.0 minutes, with no margin under the 30-minute aim); both configurations ended SIGNOFF PASS. A whole-converter loop run there took 532 to 687 s of ngspice CPU time with seven other runs beside it, and an overload run 652 to 668 s.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
