@@ -199,11 +199,9 @@ def phase_sources(start, vdd, edge=2e-9, schedule=CALIBRATION):
     return lines
 
 
-def calibrate(spice, vdd, release, sensor, reference, weights, code):
-    """CO, CREF + CHR and the integrator from the reset state, then the calibration frames
-    in a transient, in a session of the deck that phase_sources drives."""
-    delta = capacitance(spice, "v_meter_dc")
-    parasitic = capacitance(spice, "v_meter_cp")
+def plate_capacitances(spice, vdd):
+    """Plate capacitance into SNS with PLATE set and FB high, and what FB low adds (CREF + CHR),
+    from the reset state, in a session of the deck that phase_sources drives."""
     # plates at B: the sensor plate and CO follow VREF, and CREF with CHR unless FB is set
     spice.run(f"alter v_plate_a dc={vdd}")
     spice.run(f"alter v_fb_a dc={vdd}")
@@ -211,6 +209,21 @@ def calibrate(spice, vdd, release, sensor, reference, weights, code):
     spice.run("alter v_fb_a dc=0")
     with_feedback = capacitance(spice, "vref_src")
     spice.run("alter v_plate_a dc=0")
+    return without_feedback, with_feedback - without_feedback
+
+
+def integrator_capacitance(spice):
+    """CINT, the mean of the two sides' MIM instances at the corner and sample."""
+    return (instance_sum(spice, "xcint1_{}", INTEGRATOR_PLATES)
+            + instance_sum(spice, "xcint2_{}", INTEGRATOR_PLATES)) / 2
+
+
+def calibrate(spice, vdd, release, sensor, reference, weights, code):
+    """CO, CREF + CHR and the integrator from the reset state, then the calibration frames
+    in a transient, in a session of the deck that phase_sources drives."""
+    delta = capacitance(spice, "v_meter_dc")
+    parasitic = capacitance(spice, "v_meter_cp")
+    without_feedback, feedback = plate_capacitances(spice, vdd)
     # dither plates, each bit set in turn from the reset state
     resting = capacitance(spice, "vref_src")
     dither = []
@@ -218,8 +231,7 @@ def calibrate(spice, vdd, release, sensor, reference, weights, code):
         spice.run(f"alter v_d{bit}_a dc={vdd}")
         dither.append(capacitance(spice, "vref_src") - resting)
         spice.run(f"alter v_d{bit}_a dc=0")
-    integrator = (instance_sum(spice, "xcint1_{}", INTEGRATOR_PLATES)
-                  + instance_sum(spice, "xcint2_{}", INTEGRATOR_PLATES)) / 2
+    integrator = integrator_capacitance(spice)
     anchor = (instance_sum(spice, "xcanchp_{}", ANCHOR_PLATES)
               + instance_sum(spice, "xcanchn_{}", ANCHOR_PLATES)) / 2
 
@@ -238,7 +250,6 @@ def calibrate(spice, vdd, release, sensor, reference, weights, code):
         states.append(spice.value(f"state{frame + 1}"))
 
     offset = without_feedback - sensor - delta
-    feedback = with_feedback - without_feedback
     trimmed = sensor + delta + offset - reference - sum(w for bit, w in enumerate(weights) if code >> bit & 1)
     found = frame_steps(states, feedback)
     return found | {

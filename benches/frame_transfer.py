@@ -265,8 +265,7 @@ def measure_transfer(folder, vdd, vref_nominal, values=VALUES, deck_delta=None, 
         deck.write_text("\n".join(lines + converter.phase_sources(start, vdd, schedule=()) + [".end", ""]))
         spice = converter.Ngspice(folder, log)
         spice.run(f"source {deck}")
-        integrator = (converter.instance_sum(spice, "xcint1_{}", converter.INTEGRATOR_PLATES)
-                      + converter.instance_sum(spice, "xcint2_{}", converter.INTEGRATOR_PLATES)) / 2
+        integrator = converter.integrator_capacitance(spice)
         try:
             sensor, reference, weights, code, _ = converter.search_trim(spice, vdd)
         except (RuntimeError, measure.MeasureError) as error:
@@ -276,12 +275,7 @@ def measure_transfer(folder, vdd, vref_nominal, values=VALUES, deck_delta=None, 
             spice.close()
             unreadable_share(folder, lines, start, vdd, vref_nominal, drawn, integrator, str(error))
         delta = converter.capacitance(spice, "v_meter_dc")
-        spice.run(f"alter v_plate_a dc={vdd}")
-        spice.run(f"alter v_fb_a dc={vdd}")
-        without_feedback = converter.capacitance(spice, "vref_src")
-        spice.run("alter v_fb_a dc=0")
-        feedback = converter.capacitance(spice, "vref_src") - without_feedback
-        spice.run("alter v_plate_a dc=0")
+        without_feedback, feedback = converter.plate_capacitances(spice, vdd)
         spice.close()
     trim = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
     net = without_feedback - delta - reference - trim
