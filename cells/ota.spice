@@ -9,11 +9,6 @@ xmn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xmp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shortest lvt pfet
 .ends ota_switch_in
 
-.subckt ota_switch_out VDD VSS A B ON OFF
-xmn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider pfet for the upper output range
-.ends ota_switch_out
-
 .subckt ota VDD VSS VCM IB SP SN OP ON CH CHB RSTI
 
 * chop and reset control
@@ -47,8 +42,8 @@ xcf1 ibf VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xmfast IB reset ibf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nfet, because IB sits 1.1 V below VDD; minimum, little charge left on ibf at release
 
 xmtail tail ibf VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 8 uA
-xmloadp outp ibf VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten units, 10 uA
-xmloadn outn ibf VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten units, 10 uA
+xmloadp OP ibf VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten units, 10 uA
+xmloadn ON ibf VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ ten units, 10 uA
 xmcmtail cmtail ibf VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight units, 8 uA, for the gm of the CMFB pair
 
 * Without these two devices, both outputs at VDD is a second stable state. The inputs follow
@@ -82,58 +77,66 @@ xm3p1 stage1p cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4
 xm3n0 stage1n cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3n1 stage1n cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Second chopper, at the first stage's output, so the second stage and the Miller
+* capacitors never change side at a swap. Its switches carry no dc current and sit at the gate
+* voltage of xm5 (0.54 V at ff_hot to 0.62 V at ss_cold), where a pfet would barely conduct.
+xmid1 stage1p straight drive1p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for overdrive at 1.62 V, and small, since its resistance meets only the drain capacitance of the pair
+xmid2 stage1n straight drive1n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmid3 stage1n crossed drive1p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmid4 stage1p crossed drive1n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * second stage
-xm5p outp stage1p VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=3 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ l=3 for output resistance
-xm5n outn stage1n VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=3 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xm5p OP drive1p VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=3 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ l=3 for output resistance
+xm5n ON drive1n VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=3 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * miller compensation
-xrzp stage1p zerop VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10.4 kohm, twice 1/gm of xm5, so the zero meets the output pole with the anchors in reset
-xccp0 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 21 x 1.5 pF, the closed-loop noise bandwidth goes as 1/CC
-xccp1 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp2 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp3 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp4 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp5 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp6 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp7 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp8 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp9 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp10 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp11 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp12 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp13 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp14 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp15 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp16 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp17 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp18 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp19 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccp20 zerop outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xrzn stage1n zeron VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xccn0 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn1 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn2 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn3 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn4 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn5 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn6 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn7 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn8 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn9 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn10 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn11 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn12 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn13 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn14 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn15 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn16 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn17 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn18 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn19 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xccn20 zeron outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xrzp drive1p zerop VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10.4 kohm, twice 1/gm of xm5, so the zero meets the output pole with the anchors in reset
+xccp0 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 21 x 1.5 pF, the closed-loop noise bandwidth goes as 1/CC
+xccp1 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp2 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp3 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp4 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp5 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp6 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp7 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp8 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp9 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp10 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp11 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp12 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp13 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp14 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp15 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp16 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp17 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp18 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp19 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccp20 zerop OP sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xrzn drive1n zeron VSS sky130_fd_pr__res_high_po w=0.69 l=20
+xccn0 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn1 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn2 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn3 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn4 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn5 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn6 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn7 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn8 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn9 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn10 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn11 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn12 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn13 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn14 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn15 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn16 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn17 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn18 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn19 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xccn20 zeron ON sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * common-mode sense
-xrsp0 outp sensep1 VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ 16 x 250 kohm, light load on the second stage
+xrsp0 OP sensep1 VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ 16 x 250 kohm, light load on the second stage
 xrsp1 sensep1 sensep2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrsp2 sensep2 sensep3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrsp3 sensep3 sensep4 VSS sky130_fd_pr__res_high_po w=0.35 l=250
@@ -149,7 +152,7 @@ xrsp12 sensep12 sensep13 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrsp13 sensep13 sensep14 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrsp14 sensep14 sensep15 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrsp15 sensep15 cmsense VSS sky130_fd_pr__res_high_po w=0.35 l=250
-xrsn0 outn sensen1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrsn0 ON sensen1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrsn1 sensen1 sensen2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrsn2 sensen2 sensen3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrsn3 sensen3 sensen4 VSS sky130_fd_pr__res_high_po w=0.35 l=250
@@ -169,22 +172,22 @@ xrsn15 sensen15 cmsense VSS sky130_fd_pr__res_high_po w=0.35 l=250
 * Each sense resistor is bypassed by 8 pF, which puts its kT/C on the output common mode below
 * 20 uV with a 5 kHz corner. Below 2 pF the bypass left a slow pole-zero pair in the common-mode
 * loop, which the unequal summing-node loads turned into a differential settling tail.
-xcsp0 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp1 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp2 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp3 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp4 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp5 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp6 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsp7 cmsense outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn0 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn1 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn2 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn3 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn4 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn5 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn6 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcsn7 cmsense outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp0 cmsense OP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp1 cmsense OP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp2 cmsense OP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp3 cmsense OP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp4 cmsense OP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp5 cmsense OP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp6 cmsense OP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsp7 cmsense OP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn0 cmsense ON sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn1 cmsense ON sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn2 cmsense ON sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn3 cmsense ON sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn4 cmsense ON sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn5 cmsense ON sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn6 cmsense ON sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcsn7 cmsense ON sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * common-mode amplifier
 xm70 cmfb cmsense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ lvt for headroom at 0.75 V
@@ -194,9 +197,4 @@ xm81 cmref VCM cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 a
 xm9 cmfb cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two load units, copied once into each side
 xm10 cmref cmref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances xm9
 
-* output chopper
-xout1 VDD VSS outp OP straight crossed ota_switch_out
-xout2 VDD VSS outn ON straight crossed ota_switch_out
-xout3 VDD VSS outn OP crossed straight ota_switch_out
-xout4 VDD VSS outp ON crossed straight ota_switch_out
 .ends ota

@@ -7,7 +7,7 @@ import klayout.db as db
 SIZES = {
     "inverter": {"wn": 0.5, "wp": 1, "l": 0.15},
     "switch_in": {"wn": 2, "ln": 0.15, "wp": 2, "lp": 0.35},
-    "switch_out": {"wn": 2, "ln": 0.15, "wp": 4, "lp": 0.35},
+    "switch_mid": {"wn": 1, "ln": 0.15},
     "filter": {"w": 0.35, "l": 250, "count": 8, "cap": 22.21, "caps": 2},
     "fast": {"w": 0.42, "l": 0.15},
     "mirror": {"w": 4, "l": 2, "tail": 8, "load": 10, "cmtail": 8},  # and the reference diode
@@ -30,7 +30,7 @@ LAYERS = {
 }
 
 SPINES = ["VDD", "VSS", "IB", "ibf", "VCM", "CH", "CHB", "RSTI", "resetb", "reset", "SP", "SN", "OP", "ON", "straight", "crossed",
-          "inp", "inn", "tail", "stage1p", "stage1n", "outp", "outn", "cmtail", "cmfb", "cmref", "cmsense",
+          "inp", "inn", "tail", "stage1p", "stage1n", "drive1p", "drive1n", "cmtail", "cmfb", "cmref", "cmsense",
           "zerop", "zeron"]
 PORTS = ["VDD", "VSS", "VCM", "IB", "SP", "SN", "OP", "ON", "CH", "CHB", "RSTI"]
 SPINE_PITCH = 0.7
@@ -318,19 +318,19 @@ def draw():
     resistors += [(gate_filter["w"], gate_filter["l"], 0)] * gate_filter["count"]
     resistors += [(miller["w"], miller["l"], 0), (miller["w"], miller["l"], miller["l"] // 2)]
     n, m = sense["count"], gate_filter["count"]
-    chains = [(list(range(n)), "outp", "cmsense"), (list(range(n, 2 * n)), "outn", "cmsense"),
+    chains = [(list(range(n)), "OP", "cmsense"), (list(range(n, 2 * n)), "ON", "cmsense"),
               (list(range(2 * n, 2 * n + m)), "IB", "ibf"),
-              ([len(resistors) - 2], "stage1p", "zerop"), ([len(resistors) - 1], "stage1n", "zeron")]
+              ([len(resistors) - 2], "drive1p", "zerop"), ([len(resistors) - 1], "drive1n", "zeron")]
     bank = resistor_bank(x + 3.5, y + 1.6, resistors, chains)
     tap_ring_around(*bank[:4])
     y = bank[4] + 2.5
 
     # capacitors, seven Miller units or eight bypass units a row, the two sides' rows alternating
-    plus = chunks([("zerop", "outp", miller["cap"])] * miller["count"], 7)
-    minus = chunks([("zeron", "outn", miller["cap"])] * miller["count"], 7)
+    plus = chunks([("zerop", "OP", miller["cap"])] * miller["count"], 7)
+    minus = chunks([("zeron", "ON", miller["cap"])] * miller["count"], 7)
     rows = [row for both in zip(plus, minus) for row in both]
-    rows += chunks([("cmsense", "outp", sense["cap"])] * sense["bypass"], 8)
-    rows += chunks([("cmsense", "outn", sense["cap"])] * sense["bypass"], 8)
+    rows += chunks([("cmsense", "OP", sense["cap"])] * sense["bypass"], 8)
+    rows += chunks([("cmsense", "ON", sense["cap"])] * sense["bypass"], 8)
     rows += chunks([("ibf", "VDD", gate_filter["cap"])] * gate_filter["caps"], 8)
     for units in rows:
         y = capacitor_row(x + 5, y + 2.4, units)
@@ -340,9 +340,9 @@ def draw():
     second = SIZES["second"]
     assert second["fingers"] % 4 == 0, "the second stage is drawn in groups of four fingers a side"
     order = ("P", "N", "N", "P") * (second["fingers"] // 4)
-    columns, gates = pairs(order, {"P": "outp", "N": "outn"}, {"P": "stage1p", "N": "stage1n"}, "VSS")
+    columns, gates = pairs(order, {"P": "OP", "N": "ON"}, {"P": "drive1p", "N": "drive1n"}, "VSS")
     y = group(x, y, "n", "VSS", [([{"w": second["w"], "l": second["l"], "columns": columns, "gates": gates}],
-                                  ["VSS", "stage1p", "stage1n"], ["outp", "outn"])]) + 2.0
+                                  ["VSS", "drive1p", "drive1n"], ["OP", "ON"])]) + 2.0
 
     # first-stage loads and the common-mode diodes, common centroid
     load, diode = SIZES["load"], SIZES["cmfb_load"]
@@ -365,13 +365,13 @@ def draw():
         left += [key for key in "TPNC" if pairs_of[key] // 2 > turn]
     centre = [key for key in "PNTC" if pairs_of[key] % 2]
     order = left + centre + [{"P": "N", "N": "P"}.get(key, key) for key in reversed(left)]
-    drains = {"T": "tail", "P": "outp", "N": "outn", "C": "cmtail"}
+    drains = {"T": "tail", "P": "OP", "N": "ON", "C": "cmtail"}
     columns, gates = pairs(order, drains, dict.fromkeys(drains, "ibf"), "VDD")
     columns[-1], gates[-1] = "IB", "IB"
     clamp = SIZES["clamp"]
     mirrors = [{"w": mirror["w"], "l": mirror["l"], "columns": columns, "gates": gates},
                {"w": clamp["w"], "l": clamp["l"], "columns": ["stage1p", "tail", "stage1n"], "gates": ["ibf", "ibf"]}]
-    y = group(x, y, "p", "VDD", [(mirrors, ["VDD", "ibf", "IB"], ["tail", "outp", "outn", "cmtail", "stage1p", "stage1n"])]) + 2.0
+    y = group(x, y, "p", "VDD", [(mirrors, ["VDD", "ibf", "IB"], ["tail", "OP", "ON", "cmtail", "stage1p", "stage1n"])]) + 2.0
 
     # common-mode amplifier pair, ABBA
     cmfb = SIZES["cmfb_pair"]
@@ -393,20 +393,18 @@ def draw():
     y = group(x, y, "p", "tail", rows) + 2.0
 
     # choppers, their drivers and the filter bypass, beside the pair
-    inverter, switch_in, switch_out, fast = SIZES["inverter"], SIZES["switch_in"], SIZES["switch_out"], SIZES["fast"]
+    inverter, switch_in, switch_mid, fast = SIZES["inverter"], SIZES["switch_in"], SIZES["switch_mid"], SIZES["fast"]
     gate_nets = ["straight", "crossed", "CH", "CHB", "RSTI", "resetb", "reset"]
-    signal_nets = ["inp", "inn", "SP", "SN", "outp", "outn", "OP", "ON", "IB", "ibf"]
+    signal_nets = ["inp", "inn", "SP", "SN", "stage1p", "stage1n", "drive1p", "drive1n", "IB", "ibf"]
     pmos = [{"w": switch_in["wp"], "l": switch_in["lp"], "lvt": True, "columns": ["inp", "SP", "inn"], "gates": ["crossed", "straight"]},
             {"w": switch_in["wp"], "l": switch_in["lp"], "lvt": True, "columns": ["inp", "SN", "inn"], "gates": ["straight", "crossed"]},
-            {"w": switch_out["wp"], "l": switch_out["lp"], "lvt": True, "columns": ["outp", "OP", "outn"], "gates": ["crossed", "straight"]},
-            {"w": switch_out["wp"], "l": switch_out["lp"], "lvt": True, "columns": ["outp", "ON", "outn"], "gates": ["straight", "crossed"]},
             {"w": inverter["wp"], "l": inverter["l"], "columns": ["straight", "VDD", "crossed"], "gates": ["CH", "CHB"]},
             {"w": inverter["wp"], "l": inverter["l"], "columns": ["resetb", "VDD", "reset"], "gates": ["RSTI", "resetb"]}]
-    y = group(x, y, "p", "VDD", [(pmos, ["VDD"] + gate_nets, signal_nets[:8])]) + 2.0
+    y = group(x, y, "p", "VDD", [(pmos, ["VDD"] + gate_nets, signal_nets[:4])]) + 2.0
     nmos = [{"w": switch_in["wn"], "l": switch_in["ln"], "lvt": True, "columns": ["inp", "SP", "inn"], "gates": ["straight", "crossed"]},
             {"w": switch_in["wn"], "l": switch_in["ln"], "lvt": True, "columns": ["inp", "SN", "inn"], "gates": ["crossed", "straight"]},
-            {"w": switch_out["wn"], "l": switch_out["ln"], "lvt": True, "columns": ["outp", "OP", "outn"], "gates": ["straight", "crossed"]},
-            {"w": switch_out["wn"], "l": switch_out["ln"], "lvt": True, "columns": ["outp", "ON", "outn"], "gates": ["crossed", "straight"]},
+            {"w": switch_mid["wn"], "l": switch_mid["ln"], "lvt": True, "columns": ["stage1p", "drive1p", "stage1n"], "gates": ["straight", "crossed"]},
+            {"w": switch_mid["wn"], "l": switch_mid["ln"], "lvt": True, "columns": ["stage1p", "drive1n", "stage1n"], "gates": ["crossed", "straight"]},
             {"w": inverter["wn"], "l": inverter["l"], "columns": ["straight", "VSS", "crossed"], "gates": ["CH", "CHB"]},
             {"w": inverter["wn"], "l": inverter["l"], "columns": ["resetb", "VSS", "reset"], "gates": ["RSTI", "resetb"]},
             {"w": fast["w"], "l": fast["l"], "columns": ["IB", "ibf"], "gates": ["reset"]}]
