@@ -29,6 +29,12 @@ set ngbehavior=hsa
 RELEASE = 25e-6
 BASELINE = 5e-12
 DELTA = 0.15e-12
+# the calibration frames step at up to 100 ns: against 20 ns the leak, memory and injection of
+# a 45-frame walk at tt agreed to three digits, in 24% less time
+MAX_STEP = 100e-9
+# the held frames drift slowly after the reset, and a quadratic in time took the residual of the
+# walk's fit from 4.1 to 0.4 uV at tt; a cubic follows the walk's own shape and takes the leak too
+DRIFT_TERMS = 2
 
 class Ngspice:
     """ngspice in pipe mode, one command at a time."""
@@ -146,11 +152,36 @@ def converter_lines(dc, release, baseline=5e-12, rearm=1.0, top=ROOT / "cells/pa
 
 
 # calibration frames after the reset: (plates move, feedback bit). Frame 0 carries the release
-# of the integrator reset, frames 1 and 2 no plate charge, so the change of OP - ON over each
-# is the injection of its chop phase, and frames 3 to 6 the plate charge with FB low and high.
-CALIBRATION = ((False, 0),) * 3 + ((True, 0), (True, 0), (True, 1), (True, 1))
-# OP - ON is read in clock 15, after both transfers, where the comparator reads it. In clock 1
-# it still reads up to 40% low after the chop swap, until SNS closes onto a summing node.
+# of the integrator reset. Plate frames with FB low (up) and high (down) take OP - ON to about
+# +50 mV from below and from above, and to about -50 mV from above and from below, and two held
+# frames follow each, both times in chop phases 0 and 1. Reaching each state from both sides
+# tells the leak of each chop phase from the memory of the plate frame before, and the plate
+# frames give the step.
+HELD, UP, DOWN = (False, 0), (True, 0), (True, 1)
+CALIBRATION = (HELD,) * 3 + (UP, HELD, HELD, UP, DOWN, HELD, HELD, DOWN, DOWN, HELD, HELD, DOWN, UP, HELD, HELD)
+
+
+def walk(steps, turns, hold):
+    """Calibration frames that walk OP - ON through `steps`, with `hold` held frames after each
+    step but the turns, and one held frame more where needed so that every hold starts in chop
+    phase 0."""
+    frames = [HELD] * 3
+    for index, step in enumerate(steps):
+        frames.append(step)
+        if index in turns:
+            continue
+        if len(frames) % 2:
+            frames.insert(-1, HELD)
+        frames += [HELD] * hold
+    return tuple(frames)
+
+
+# the model's calibration walks OP - ON to about +50, +100, (+150), +100, +50, (0), -50, -100,
+# (-150), -100, -50 and 0 mV and holds each for as many frames as the memory reaches, so the leak
+# is read across the integrator's swing from both sides of every state; the states in
+# parentheses turn the walk
+WALK = walk((UP, UP, UP, DOWN, DOWN, DOWN, DOWN, DOWN, DOWN, UP, UP, UP), (2, 5, 8), frame_loop.MEMORY_TERMS)
+# OP - ON is read in clock 15, after both transfers, where the comparator reads it
 SAMPLE_CLOCK = 15.5
 PLATE_CLOCKS = range(3, 10)
 P2_CLOCKS = range(2, 8)
@@ -218,9 +249,9 @@ def integrator_capacitance(spice):
             + instance_sum(spice, "xcint2_{}", INTEGRATOR_PLATES)) / 2
 
 
-def calibrate(spice, vdd, release, sensor, reference, weights, code):
+def calibrate(spice, vdd, release, sensor, reference, weights, code, schedule=CALIBRATION):
     """CO, CREF + CHR and the integrator from the reset state, then the calibration frames
-    in a transient, in a session of the deck that phase_sources drives."""
+    of `schedule` in a transient, in a session of the deck that phase_sources drives."""
     delta = capacitance(spice, "v_meter_dc")
     parasitic = capacitance(spice, "v_meter_cp")
     without_feedback, feedback = plate_capacitances(spice, vdd)
@@ -235,51 +266,103 @@ def calibrate(spice, vdd, release, sensor, reference, weights, code):
     anchor = (instance_sum(spice, "xcanchp_{}", ANCHOR_PLATES)
               + instance_sum(spice, "xcanchn_{}", ANCHOR_PLATES)) / 2
 
-    start = converting_start(release)
     set_code(spice, code, vdd)
-    # trapezoidal steps stopped at a phase edge in one mismatch sample (timestep too small at
-    # the EXR meter), so the calibration frames integrate with gear
-    spice.run("option method=gear")
-    spice.run("save v(xdut.op) v(xdut.on)")
-    spice.run(f"tran 20n {start + len(CALIBRATION) * FRAME * TCLK:.6e}")
-    spice.run("let integrated = v(xdut.op) - v(xdut.on)")
-    states = []
-    for frame in range(-1, len(CALIBRATION)):
-        when = start + (frame * FRAME + SAMPLE_CLOCK) * TCLK
-        spice.run(f"meas tran state{frame + 1} find integrated at={when:.6e}")
-        states.append(spice.value(f"state{frame + 1}"))
+    states = clocked_states(spice, converting_start(release), len(schedule))
 
     offset = without_feedback - sensor - delta
     trimmed = sensor + delta + offset - reference - sum(w for bit, w in enumerate(weights) if code >> bit & 1)
-    found = frame_steps(states, feedback)
-    return found | {
+    found = {
         "c_sensor": sensor, "c_delta": delta, "c_reference": reference, "c_parasitic": parasitic,
         "trim_weights": tuple(weights), "code": code, "c_offset": offset, "c_feedback": feedback,
-        "c_integrator": integrator, "c_anchor": anchor, "input_check": found["plate_input"] - trimmed,
-        "dither_plates": tuple(dither),
+        "c_integrator": integrator, "c_anchor": anchor, "dither_plates": tuple(dither),
     }
+    found |= frame_steps(states, feedback, schedule, tail_decay(integrator, anchor, sense_capacitance(found)))
+    return found | {"input_check": found["plate_input"] - trimmed, "states": tuple(states)}
 
 
-def frame_steps(states, feedback):
-    """Injection of each chop phase, the step k per farad, the reset release and the net plate
-    capacitance, from OP - ON before the release and after each calibration frame."""
+def sense_capacitance(found):
+    """C_SNS: every plate on the sense node, the whole trim array and the bench's parasitic."""
+    return (found["c_sensor"] + found["c_delta"] + found["c_reference"] + sum(found["trim_weights"])
+            + found["c_offset"] + found["c_feedback"] + found["c_parasitic"] + sum(found["dither_plates"]))
+
+
+def tail_decay(integrator, anchor, sense):
+    """rho, what a frame leaves of the summing nodes' common-mode error. Each transfer shares the
+    tied sense node with one summing node, whose common mode sits on CINT and its anchor, and the
+    OTA spreads the change over both nodes, twice a frame."""
+    node = 2 * (integrator + anchor)
+    return (node / (node + sense)) ** 2
+
+
+def clocked_states(spice, start, frames):
+    """OP - ON in clock 15 of the frame before `start` and of each of `frames` frames after it,
+    from a transient of the deck that phase_sources drives."""
+    # trapezoidal steps stopped at a phase edge in one mismatch sample (timestep too small at
+    # the EXR meter), so the clocked frames integrate with gear
+    spice.run("option method=gear")
+    spice.run("save v(xdut.op) v(xdut.on)")
+    spice.run(f"tran 20n {start + frames * FRAME * TCLK:.6e} 0 {MAX_STEP:.3e}")
+    spice.run("let integrated = v(xdut.op) - v(xdut.on)")
+    states = []
+    for frame in range(-1, frames):
+        when = start + (frame * FRAME + SAMPLE_CLOCK) * TCLK
+        spice.run(f"meas tran state{frame + 1} find integrated at={when:.6e}")
+        states.append(spice.value(f"state{frame + 1}"))
+    return states
+
+
+def frame_steps(states, feedback, schedule=CALIBRATION, decay=None):
+    """Injection and leak of each chop phase, the memory and its tail, the step k per farad, the
+    reset release and the net plate capacitance, from OP - ON before the release and after each
+    frame of `schedule`; the tail decays by `decay` a frame, none when None."""
     states = [measure.finite(state, f"state {index}") for index, state in enumerate(states)]
-    if len(states) != len(CALIBRATION) + 1:
-        raise measure.MeasureError(f"{len(states)} states, {len(CALIBRATION) + 1} expected")
+    if len(states) != len(schedule) + 1:
+        raise measure.MeasureError(f"{len(states)} states, {len(schedule) + 1} expected")
     feedback = measure.finite(feedback, "feedback capacitance")
     if feedback <= 0:
         raise measure.MeasureError(f"feedback capacitance is not positive: {feedback}")
+    moves = [moves for moves, _ in schedule]
+    held = measure.held_fit(states, moves, positions=frame_loop.MEMORY_TERMS, decay=decay, drift=DRIFT_TERMS,
+                            halves=len(schedule) > len(CALIBRATION))
+    injection, leak, memory, tail, drift = (held[name] for name in ("injection", "leak", "memory", "tail", "drift"))
+    # the leak that a tail decaying 0.05 faster or slower would give
+    resolution = 0.0
+    if decay is not None:
+        for other in (decay - 0.05, min(decay + 0.05, 0.99)):
+            refit = measure.held_fit(states, moves, positions=frame_loop.MEMORY_TERMS, decay=other, drift=DRIFT_TERMS)
+            resolution = max(resolution, *(abs(a - b) for a, b in zip(refit["leak"], leak)))
     steps = np.diff(states)
-    # frames 1 and 2 are in chop phases 1 and 0, as are the FB-low and FB-high pairs after them
-    injection = (float(steps[2]), float(steps[1]))
-    scale = float(np.mean(steps[3:5] - steps[5:7])) / feedback
+    further = [0.0] * len(steps)
+    for frame in range(len(memory) + 1, len(steps)):
+        further[frame] = steps[frame - len(memory) - 1] + (decay or 0.0) * further[frame - 1]
+
+    # a plate frame's own plate charge, without its injection and its drift, the leak of its state
+    # and the memory of the frames before
+    def own(frame):
+        drifted = injection[frame % 2] + sum(value * ((frame / len(schedule)) ** power - 1)
+                                             for power, value in enumerate(drift, 1))
+        earlier = sum(share * steps[frame - back] for back, share in enumerate(memory, 1))
+        return steps[frame] + leak[frame % 2] * states[frame] - drifted - earlier - tail * further[frame]
+
+    low, high = (float(np.mean([own(frame) for frame, (moves, bit) in enumerate(schedule)
+                                if moves and bit == level])) for level in (0, 1))
+    scale = (low - high) / feedback
     if scale <= 0:
         raise measure.MeasureError(f"the feedback charge moved OP - ON the wrong way ({scale:.3e} V/F)")
+    first = injection[0] - sum(drift)
     return {
         "injection": injection,
+        "leak": leak,
+        "leak_resolution": resolution,
+        "memory": memory,
+        "tail": tail,
+        "tail_decay": decay or 0.0,
+        "drift": drift,
+        "halves": {name: held[name] for name in ("leak_positive", "leak_negative") if name in held},
+        "held_residual": held["residual"],
         "scale": scale,
-        "release": float(steps[0]) - injection[0],
-        "plate_input": (float(np.mean(steps[3:5])) - float(np.mean(injection))) / scale,
+        "release": float(steps[0]) - first,
+        "plate_input": low / scale,
     }
 
 
@@ -370,15 +453,15 @@ def instance_sum(spice, pattern, count):
                for index in range(count))
 
 
-def converter_figures(folder, vdd):
+def converter_figures(folder, vdd, schedule=CALIBRATION):
     """The whole converter's capacitances and calibration frames, in a deck of its own."""
     deck = folder / "model_converter.sp"
     deck.write_text("\n".join(converter_lines(DELTA, RELEASE, baseline=BASELINE)
-                               + phase_sources(converting_start(RELEASE), vdd) + [".end", ""]))
+                               + phase_sources(converting_start(RELEASE), vdd, schedule=schedule) + [".end", ""]))
     with open(folder / "model_converter.log", "w") as log:
         spice = Ngspice(folder, log)
         spice.run(f"source {deck}")
-        found = calibrate(spice, vdd, RELEASE, *search_trim(spice, vdd)[:4])
+        found = calibrate(spice, vdd, RELEASE, *search_trim(spice, vdd)[:4], schedule=schedule)
         spice.close()
     return found
 
@@ -390,9 +473,7 @@ def parameters(converter, ota, offset, vref, temperature, noise=True, references
     measured frame steps from the straight step (low, high, origin), straight when None."""
     dither = converter["dither_plates"]
     trimmed = sum(weight for bit, weight in enumerate(converter["trim_weights"]) if converter["code"] >> bit & 1)
-    sense = (converter["c_sensor"] + converter["c_delta"] + converter["c_reference"]
-             + sum(converter["trim_weights"]) + converter["c_offset"] + converter["c_feedback"]
-             + converter["c_parasitic"] + sum(dither))
+    sense = sense_capacitance(converter)
     plates = (converter["c_sensor"] + converter["c_delta"] + converter["c_offset"] + converter["c_reference"]
               + trimmed + converter["c_feedback"] + sum(dither))
     white = ota["dm_chop_nv"] * 1e-9 if noise else 0.0
@@ -413,6 +494,10 @@ def parameters(converter, ota, offset, vref, temperature, noise=True, references
         "settle": 0.0,
         "ota_gain": 10 ** (ota["gain_db"] / 20),
         "injection": converter["injection"],
+        "leak": converter["leak"],
+        "memory": converter["memory"],
+        "tail": converter["tail"],
+        "tail_decay": converter["tail_decay"],
         "comparator_offset": offset,
         "sense_noise": ota["sns_noise_uv"] * 1e-6 if noise else 0.0,
         "flicker_1hz": math.sqrt(max(spot ** 2 - white ** 2, 0.0)),

@@ -18,6 +18,8 @@ FRAME_CLOCKS = 16
 FRAME_RATE = CLOCK / FRAME_CLOCKS
 TRIM_BITS = measure.TRIM_BITS
 CHOP_PHASES = 2
+# the memory reaches this many frames back
+MEMORY_TERMS = 2
 BRANCH_TERMS = 3
 
 # dither sequence of the sequencer: x^23 + x^18 + 1, stepped three times a converting frame
@@ -70,7 +72,8 @@ def numbers(values, count, what):
     return tuple(number(value, f"{what}[{index}]") for index, value in enumerate(values))
 
 
-COUNTS = {"trim_weights": TRIM_BITS, "injection": CHOP_PHASES, "dither_weights": DITHER_BITS,
+COUNTS = {"trim_weights": TRIM_BITS, "injection": CHOP_PHASES, "leak": CHOP_PHASES, "memory": MEMORY_TERMS,
+          "dither_weights": DITHER_BITS,
           "branch_low": BRANCH_TERMS, "branch_high": BRANCH_TERMS}
 
 
@@ -89,6 +92,10 @@ class Parameters:
     settle: float
     ota_gain: float
     injection: tuple
+    leak: tuple
+    memory: tuple
+    tail: float
+    tail_decay: float
     comparator_offset: float
     sense_noise: float
     flicker_1hz: float
@@ -129,6 +136,16 @@ class Parameters:
             raise ModelError(f"settle must lie in [0, 1): {self.settle!r}")
         if self.ota_gain <= 1:
             raise ModelError(f"ota_gain must exceed 1: {self.ota_gain!r}")
+        for phase, leak in enumerate(self.leak):
+            if not -0.1 < leak < 0.1:
+                raise ModelError(f"leak[{phase}] must lie in (-0.1, 0.1): {leak!r}")
+        for back, share in enumerate(self.memory):
+            if not -0.5 < share < 0.5:
+                raise ModelError(f"memory[{back}] must lie in (-0.5, 0.5): {share!r}")
+        if not -0.1 < self.tail < 0.1:
+            raise ModelError(f"tail must lie in (-0.1, 0.1): {self.tail!r}")
+        if not 0 <= self.tail_decay < 1:
+            raise ModelError(f"tail_decay must lie in [0, 1): {self.tail_decay!r}")
 
     @classmethod
     def from_mapping(cls, mapping):
@@ -151,10 +168,9 @@ class Parameters:
         return 2 * self.vref * self.share * (1 - self.settle) / self.c_integrator
 
     @property
-    def leak(self):
-        """lambda, the share of OP - ON lost each frame.
-
-        Each half frame the tie dumps the sense node's copy of the virtual-ground error."""
+    def gain_leak(self):
+        """The share of OP - ON that the DC gain alone loses each frame: each half frame the tie
+        dumps the sense node's copy of the virtual-ground error. Set beside the measured leak."""
         return self.c_sense / (self.ota_gain * self.c_integrator)
 
 
@@ -288,27 +304,48 @@ def branch_steps(parameters, capacitance, phase):
     return low, np.broadcast_to(difference, low.shape)
 
 
-def step_cases(blocks, cases, keep, threshold, start=0.0, first_feedback=0):
+def step_cases(blocks, cases, leak, threshold, start=0.0, first_feedback=0, memory=(0.0,) * MEMORY_TERMS,
+               tail=(0.0, 0.0)):
     """Decisions of `cases` loops side by side.
 
-    blocks yields (low, difference), each (frames, cases): the change of OP - ON over each frame
-    with FB low, and what FB high adds to it. keep is 1 - lambda, one value or one a case. Returns the bits b_n (frames, cases),
-    with b_0 = first_feedback, and each case's longest run of equal decisions."""
-    keep = np.broadcast_to(np.asarray(keep, dtype=float), (cases,))
+    blocks yields (low, difference, phase), each (frames, cases): the change of OP - ON over each
+    frame with FB low, what FB high adds to it, and the chop phase. leak holds lambda of each chop
+    phase, (2,) or (cases, 2), and memory mu_j the share of a frame's step that the j-th frame
+    after it adds again. tail holds (nu, rho): the frames further back add nu rho^(k - 1) of
+    their step, k counted from the first frame past the memory. Returns the bits b_n (frames,
+    cases), with b_0 = first_feedback, and each case's longest run of equal decisions."""
+    keep = 1 - np.broadcast_to(np.asarray(leak, dtype=float), (cases, CHOP_PHASES))
+    columns = np.arange(cases)
     state = np.full(cases, float(start))
+    memory = [float(share) for share in memory]
+    earlier = [np.zeros(cases) for _ in memory]
+    share_of_tail, decay = (float(value) for value in tail)
+    further = np.zeros(cases)
+    remembers = any(memory) or share_of_tail != 0
+    step = np.empty(cases)
     bit = np.full(cases, bool(first_feedback))
     decision = np.empty(cases, dtype=bool)
     same = np.empty(cases, dtype=bool)
     run = np.zeros(cases, dtype=np.int64)
     longest = np.zeros(cases, dtype=np.int64)
     chunks = []
-    for low, difference in blocks:
+    for low, difference, phase in blocks:
         bits = np.empty(low.shape, dtype=np.int8)
+        phase = np.broadcast_to(phase, low.shape)
         for frame in range(low.shape[0]):
             bits[frame] = bit
-            state *= keep
-            state += low[frame]
-            np.add(state, difference[frame], out=state, where=bit)
+            state *= keep[columns, phase[frame]]
+            np.copyto(step, low[frame])
+            np.add(step, difference[frame], out=step, where=bit)
+            state += step
+            if remembers:
+                for share, before in zip(memory, earlier):
+                    state += share * before
+                state += share_of_tail * further
+                earlier.insert(0, step)
+                step = earlier.pop()
+                further *= decay
+                further += step
             np.greater(state, threshold, out=decision)
             np.equal(decision, bit, out=same)
             run *= same
@@ -321,11 +358,12 @@ def step_cases(blocks, cases, keep, threshold, start=0.0, first_feedback=0):
 
 
 def frame_blocks(capacitance, phase, parameters, block=BLOCK):
-    """(low, high) blocks of one capacitance record (frames,) and its chop phases."""
+    """(low, difference, phase) blocks of one capacitance record (frames,) and its chop phases."""
     capacitance = np.asarray(capacitance, dtype=float)[:, None]
     phase = np.asarray(phase)[:, None]
     for begin in range(0, capacitance.shape[0], block):
-        yield branch_steps(parameters, capacitance[begin:begin + block], phase[begin:begin + block])
+        span = slice(begin, begin + block)
+        yield branch_steps(parameters, capacitance[span], phase[span]) + (phase[span],)
 
 
 def run(parameters, baseline, code, delta, frames, chopped=True, noise=None, seed=1, start=0.0,
@@ -349,7 +387,7 @@ def run(parameters, baseline, code, delta, frames, chopped=True, noise=None, see
     if noise:
         capacitance = capacitance + frame_noise(p, frames, chopped, seed)
     bits, _ = step_cases(frame_blocks(capacitance, chop_phases(frames, chopped), p), 1,
-                         1 - p.leak, p.comparator_offset, start, first_feedback)
+                         p.leak, p.comparator_offset, start, first_feedback, p.memory, (p.tail, p.tail_decay))
     return bits[:, 0].astype(int)
 
 

@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 TRIM_BITS = 7
 FULL_SCALE = 0.3e-12
 
@@ -145,3 +147,95 @@ def repeats(bits, value):
             return count
         count += 1
     raise MeasureError(f"all {count} decisions equal {value}, so the run never left it")
+
+
+def held_fit(states, moves, positions=2, decay=None, drift=0, release_frames=3, halves=False):
+    """Leak, injection and memory of the integrator from OP - ON at the strobe of a record of
+    frames, some of which move the plates and some of which hold them.
+
+    states holds OP - ON before frame 0 and after each frame, moves one truth value a frame, and
+    the chop phase of frame n of N is n % 2. A held frame n in phase p steps by
+
+        a_p + sum_k d_k (n / N)^k - L_p x_n + sum_j mu_j s_(n-j) + nu T_n
+
+    from the state x_n before it, with s_(n-j) the step of the j-th frame before it (j up to
+    `positions`), k from 1 to `drift` and T_n = s_(n-positions-1) + rho T_(n-1), the tail of the
+    frames further back, fitted only with a decay rho. Held frames more than `positions` frames
+    after a plate frame are left out. The leak and the memory are told apart only where each
+    state is reached both from below and from above, and the drift only where the states do not
+    follow the frames' order. The first release_frames frames carry the reset's release and are
+    left out. With halves, each phase's leak is also fitted on the states above and below zero
+    alone, with the memory, tail and drift of the whole record. Returns a dict of leak
+    (L_0, L_1), injection (a_0, a_1) at the end of the record, memory (mu_1 ...), tail nu
+    (0 without a decay), drift (d_1 ...), residual (rms, V) and, with halves, leak_positive and
+    leak_negative."""
+    states = [finite(state, f"state {index}") for index, state in enumerate(states)]
+    moves = [bool(move) for move in moves]
+    if len(states) != len(moves) + 1:
+        raise MeasureError(f"{len(states)} states for {len(moves)} frames")
+    steps = [after - before for before, after in zip(states, states[1:])]
+    if decay is not None:
+        decay = finite(decay, "tail decay")
+        if not 0 <= decay < 1:
+            raise MeasureError(f"tail decay must lie in [0, 1): {decay}")
+    tails = [0.0] * len(steps)
+    for frame in range(positions + 1, len(steps)):
+        tails[frame] = steps[frame - positions - 1] + (decay or 0.0) * tails[frame - 1]
+
+    held = []
+    last = None
+    for frame in range(len(moves)):
+        if moves[frame]:
+            last = frame
+            if abs(steps[frame]) < 1e-6:
+                raise MeasureError(f"plate frame {frame} moved OP - ON by under 1 uV")
+        elif frame >= max(release_frames, positions) and last is not None and frame - last <= positions:
+            held.append(frame)
+    if not held:
+        raise MeasureError("no held frame follows a plate frame")
+
+    def regressors(frame):
+        """(leak part, memory part): the columns of a held frame's row."""
+        phase = frame % 2
+        own = [phase == 0, phase == 1, -states[frame] * (phase == 0), -states[frame] * (phase == 1)]
+        earlier = [steps[frame - back] for back in range(1, positions + 1)]
+        earlier += [tails[frame]] if decay is not None else []
+        earlier += [(frame / len(moves)) ** power for power in range(1, drift + 1)]
+        return own, earlier
+
+    def solve(rows, what, shared=None):
+        for phase in (0, 1):
+            if len({round(states[frame], 4) for frame in rows if frame % 2 == phase}) < 2:
+                raise MeasureError(f"{what}: held frames of chop phase {phase} at fewer than two states")
+        matrix, values = [], []
+        for frame in rows:
+            own, earlier = regressors(frame)
+            if shared is None:
+                matrix.append(own + earlier)
+                values.append(steps[frame])
+            else:
+                matrix.append(own)
+                values.append(steps[frame] - sum(value * column for value, column in zip(shared, earlier)))
+        matrix = np.array(matrix, dtype=float)
+        solution, _, rank, _ = np.linalg.lstsq(matrix, np.array(values), rcond=None)
+        if rank < matrix.shape[1]:
+            raise MeasureError(f"{what}: the held frames do not separate leak, injection, memory and drift")
+        return [float(value) for value in solution], np.array(values) - matrix @ solution
+
+    solution, residuals = solve(held, "leak")
+    tail_at = 4 + positions
+    drifts = solution[tail_at + (decay is not None):]
+    found = {
+        "leak": tuple(solution[2:4]),
+        "injection": tuple(value + sum(drifts) for value in solution[0:2]),
+        "memory": tuple(solution[4:tail_at]),
+        "tail": solution[tail_at] if decay is not None else 0.0,
+        "drift": tuple(drifts),
+        "residual": float(np.sqrt(np.mean(residuals ** 2))),
+    }
+    if halves:
+        # states within 10 mV of zero belong to both halves
+        for name, sign in (("leak_positive", 1), ("leak_negative", -1)):
+            rows = [frame for frame in held if sign * states[frame] >= -10e-3]
+            found[name] = tuple(solve(rows, name, solution[4:])[0][2:4])
+    return found

@@ -43,7 +43,7 @@ def main():
 
     ota = converter.ota_figures(folder)
     offset = converter.comparator_offset(folder, vdd, vcm)
-    blocks = converter.converter_figures(folder, vdd)
+    blocks = converter.converter_figures(folder, vdd, schedule=converter.WALK)
     model = converter.parameters(blocks, ota, offset, vref, temperature, references=(VREF_NOISE, VCM_NOISE))
     nominal = blocks["c_sensor"]
 
@@ -64,7 +64,22 @@ def main():
     print(f"input_check_ff = {blocks['input_check'] * 1e15:.3f}")
     print(f"release_mv = {blocks['release'] * 1e3:.4f}")
     print(f"ota_gain_db = {ota['gain_db']:.2f}")
-    print(f"leak_per_frame = {model.leak:.3e}")
+    for phase in (0, 1):
+        print(f"leak_chop{phase} = {model.leak[phase]:.3e}")
+        for half in ("positive", "negative"):
+            print(f"leak_{half}_chop{phase} = {blocks['halves'][f'leak_{half}'][phase]:.3e}")
+    print(f"leak_worst = {max(model.leak, key=abs):.3e}")
+    print(f"leak_resolution = {blocks['leak_resolution']:.1e}")
+    print(f"leak_of_gain = {model.gain_leak:.3e}")
+    for back, share in enumerate(model.memory, 1):
+        print(f"memory_{back} = {share:.5f}")
+    print(f"memory_tail = {model.tail:.3e}")
+    print(f"memory_tail_decay = {model.tail_decay:.4f}")
+    for power, value in enumerate(blocks["drift"], 1):
+        print(f"injection_drift_{power}_uv = {value * 1e6:.2f}")
+    print(f"held_residual_uv = {blocks['held_residual'] * 1e6:.2f}")
+    print(f"walk_min_mv = {min(blocks['states']) * 1e3:.1f}")
+    print(f"walk_max_mv = {max(blocks['states']) * 1e3:.1f}")
     print(f"comparator_offset_mv = {offset * 1e3:.3f}")
     print(f"sense_noise_uv = {model.sense_noise * 1e6:.2f}")
     print(f"flicker_1hz_nv = {model.flicker_1hz * 1e9:.1f}")

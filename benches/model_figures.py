@@ -125,7 +125,8 @@ def simulate(parameters, cases, frames=SETTLING + RECORD, nominal=None, block=fr
     each = [p if nominal is None else with_baseline(p, case.baseline - nominal) for case in cases]
     fixed = np.array([frame_loop.input_capacitance(q, case.baseline, searched_code(q, case.baseline), 0.0, 1)[0]
                       for q, case in zip(each, cases)])
-    keep = np.array([1 - q.leak for q in each])
+    # the leak measured at the nominal sensor stands for every baseline
+    leak = np.array([q.leak for q in each])
 
     # records are laid out (frames, one a tone or seed), so a block gathers rows
     tones = sorted({case.tone for case in cases})
@@ -149,9 +150,10 @@ def simulate(parameters, cases, frames=SETTLING + RECORD, nominal=None, block=fr
             capacitance += fixed + dither[span]
             capacitance += np.take(whites[span], seed_index, axis=1) * scales[:, 0]
             capacitance += (1 - 2 * phase) * np.take(flickers[span], seed_index, axis=1) * scales[:, 1]
-            yield frame_loop.branch_steps(p, capacitance, phase)
+            yield frame_loop.branch_steps(p, capacitance, phase) + (phase,)
 
-    return frame_loop.step_cases(blocks(), len(cases), keep, p.comparator_offset)
+    return frame_loop.step_cases(blocks(), len(cases), leak, p.comparator_offset, memory=p.memory,
+                                 tail=(p.tail, p.tail_decay))
 
 
 def sndr_db(parameters, baseline, code, seed, noise=True):

@@ -15,16 +15,20 @@ PLATES = 0.45e-12
 START = 60e-6
 
 
-def calibration_states(injection, release, scale=SCALE, plates=PLATES):
-    """OP - ON before the release and after each calibration frame, from known figures."""
+def calibration_states(injection, release, scale=SCALE, plates=PLATES, leak=(0.0, 0.0), memory=(0.0, 0.0)):
+    """OP - ON before the release and after each calibration frame, from a frame model with
+    known figures."""
     states = [0.0]
+    steps = [0.0, 0.0]
     for frame, (moves, feedback) in enumerate(converter.CALIBRATION):
-        step = injection[frame % 2]
+        step = injection[frame % 2] - leak[frame % 2] * states[-1]
+        step += memory[0] * steps[-1] + memory[1] * steps[-2]
         if frame == 0:
             step += release
         if moves:
             step += scale * (plates - feedback * FEEDBACK)
         states.append(states[-1] + step)
+        steps.append(step)
     return states
 
 
@@ -34,6 +38,45 @@ def test_frame_steps_read_back_known_figures():
     assert found["scale"] == pytest.approx(SCALE, rel=1e-9)
     assert found["release"] == pytest.approx(3e-4, rel=1e-9)
     assert found["plate_input"] == pytest.approx(PLATES, rel=1e-9)
+
+
+def test_frame_steps_read_back_a_leak_and_memory():
+    states = calibration_states((-7e-5, 2e-5), 3e-4, leak=(1.1e-3, 2e-4), memory=(0.008, 0.002))
+    found = converter.frame_steps(states, FEEDBACK)
+    assert found["leak"] == pytest.approx((1.1e-3, 2e-4), rel=1e-6)
+    assert found["memory"] == pytest.approx((0.008, 0.002), rel=1e-6)
+    assert found["injection"] == pytest.approx((-7e-5, 2e-5), rel=1e-6)
+    assert found["scale"] == pytest.approx(SCALE, rel=1e-9)
+    assert found["plate_input"] == pytest.approx(PLATES, rel=1e-9)
+    swapped = converter.frame_steps(calibration_states((-7e-5, 2e-5), 3e-4, leak=(2e-4, 1.1e-3)), FEEDBACK)
+    assert swapped["leak"] == pytest.approx((2e-4, 1.1e-3), rel=1e-6)
+
+
+def test_frame_steps_read_the_walk_with_its_tail():
+    states = [0.0]
+    steps = [0.0] * 3
+    further = 0.0
+    for frame, (moves, feedback) in enumerate(converter.WALK):
+        further = steps[-3] + 0.8 * further
+        step = (-7e-5, 2e-5)[frame % 2] - (3e-4, -1e-4)[frame % 2] * states[-1]
+        step += 0.01 * steps[-1] + 0.002 * steps[-2] + 5e-4 * further
+        if moves:
+            step += SCALE * (PLATES - feedback * FEEDBACK)
+        states.append(states[-1] + step)
+        steps.append(step)
+    found = converter.frame_steps(states, FEEDBACK, converter.WALK, 0.8)
+    assert found["leak"] == pytest.approx((3e-4, -1e-4), rel=1e-6)
+    assert found["drift"] == pytest.approx((0.0, 0.0), abs=1e-12)
+    assert 0 < found["leak_resolution"] < 1e-3
+    assert found["memory"] == pytest.approx((0.01, 0.002), rel=1e-6)
+    assert found["tail"] == pytest.approx(5e-4, rel=1e-6)
+    assert found["scale"] == pytest.approx(SCALE, rel=1e-9)
+    assert found["halves"]["leak_positive"] == pytest.approx((3e-4, -1e-4), rel=1e-6)
+
+
+def test_tail_decay_falls_with_a_larger_sense_node():
+    assert converter.tail_decay(25e-12, 34e-12, 13e-12) == pytest.approx((118 / 131) ** 2)
+    assert converter.tail_decay(25e-12, 34e-12, 26e-12) < converter.tail_decay(25e-12, 34e-12, 13e-12)
 
 
 def test_frame_steps_keep_the_chop_phases_apart_in_both_orders():
@@ -112,7 +155,9 @@ def test_phase_sources_move_the_plates_only_in_the_plate_frames():
     lines = converter.phase_sources(START, 1.8)
     first = 3 * converter.FRAME
     assert edges(lines, "plate", 1.8)[:2] == [(first + 3.0, 1.0), (first + 10.0, 0.0)]
-    assert edges(lines, "fb", 1.8) == [(5 * converter.FRAME, 1.0), (7 * converter.FRAME, 0.0)]
+    assert edges(lines, "fb", 1.8) == [(7 * converter.FRAME, 1.0), (8 * converter.FRAME, 0.0),
+                                       (10 * converter.FRAME, 1.0), (12 * converter.FRAME, 0.0),
+                                       (14 * converter.FRAME, 1.0), (15 * converter.FRAME, 0.0)]
 
 
 def test_phase_sources_hold_the_reset_state_for_the_ac_runs():

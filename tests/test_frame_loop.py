@@ -27,7 +27,7 @@ def typical(**changes):
 
 def ideal():
     # a microvolt threshold settles the exact ties of a noiseless loop the same way every time
-    return typical(ota_gain=1e15, injection=[0, 0], comparator_offset=1e-6, sense_noise=0.0,
+    return typical(ota_gain=1e15, injection=[0, 0], leak=[0, 0], comparator_offset=1e-6, sense_noise=0.0,
                    flicker_1hz=0.0)
 
 
@@ -46,14 +46,15 @@ def asking_for(parameters, share, baseline, code):
 def test_typical_mapping_gives_the_derived_figures():
     parameters = typical()
     assert parameters.scale == pytest.approx(2 * 1.5 * 0.89 * 0.988 / 25e-12, rel=1e-12)
-    assert parameters.leak == pytest.approx(13 / (14000 * 25), rel=1e-12)
+    assert parameters.gain_leak == pytest.approx(13 / (14000 * 25), rel=1e-12)
+    assert parameters.leak == (3.7e-5, 3.7e-5)
     assert parameters.trim_capacitance(0) == 0
     assert parameters.trim_capacitance(0b1010011) == pytest.approx(UNIT * (1 + 2 + 16 + 64))
     assert parameters.trim_capacitance(127) == pytest.approx(127 * UNIT)
 
 
-def test_halving_the_gain_doubles_the_leak():
-    assert typical(ota_gain=7000).leak == pytest.approx(2 * typical().leak, rel=1e-12)
+def test_halving_the_gain_doubles_the_gain_leak():
+    assert typical(ota_gain=7000).gain_leak == pytest.approx(2 * typical().gain_leak, rel=1e-12)
 
 
 def without(key):
@@ -74,6 +75,13 @@ def without(key):
     ({**typical_mapping(), "share": 1.2}, "share"),
     ({**typical_mapping(), "settle": 1.0}, "settle"),
     ({**typical_mapping(), "ota_gain": 1.0}, "ota_gain"),
+    ({**typical_mapping(), "leak": [1e-4]}, "leak"),
+    ({**typical_mapping(), "leak": [1e-4, 0.5]}, "leak"),
+    (without("memory"), "memory"),
+    ({**typical_mapping(), "memory": [0.01]}, "memory"),
+    ({**typical_mapping(), "memory": [0.01, 0.9]}, "memory"),
+    ({**typical_mapping(), "tail_decay": 1.0}, "tail_decay"),
+    ({**typical_mapping(), "tail": 0.5}, "tail"),
     ({**typical_mapping(), "sense_noise": -1e-6}, "sense_noise"),
 ])
 def test_bad_mapping_fails_naming_the_key(mapping, key):
@@ -294,8 +302,8 @@ def test_side_by_side_loops_equal_single_runs():
     capacitance = np.column_stack([frame_loop.input_capacitance(parameters, baseline, code, delta, frames)
                                    + frame_loop.dither_charge(parameters, frames) for delta in deltas])
     blocks = (frame_loop.branch_steps(parameters, capacitance[begin:begin + 1000], phase[begin:begin + 1000, None])
-              for begin in range(0, frames, 1000))
-    bits, longest = frame_loop.step_cases(blocks, 2, 1 - parameters.leak, parameters.comparator_offset)
+              + (phase[begin:begin + 1000, None],) for begin in range(0, frames, 1000))
+    bits, longest = frame_loop.step_cases(blocks, 2, parameters.leak, parameters.comparator_offset)
     for column, delta in enumerate(deltas):
         single = frame_loop.run(parameters, baseline, code, delta, frames)
         assert bits[:, column].tolist() == single.tolist()
@@ -335,3 +343,52 @@ def test_reference_noise_adds_its_sampled_terms():
     doubled = typical(flicker_1hz=0.0, vref_noise=20e-6, vcm_noise=5e-6)
     vref_term = (11.5e-12 / 2 / 1.5 * 10e-6) ** 2
     assert frame_loop.noise_scales(doubled)[0] ** 2 - frame_loop.noise_scales(loud)[0] ** 2 == pytest.approx(3 * vref_term)
+
+
+# measured leak and memory
+
+def held_blocks(frames, step=0.0, phase=None):
+    low = np.full((frames, 1), step)
+    phase = np.arange(frames)[:, None] % 2 if phase is None else phase
+    yield low, np.zeros((frames, 1)), phase
+
+
+def test_leak_acts_in_its_own_chop_phase():
+    # from OP - ON = 1 a leak of 0.1 in phase 0 alone leaves 0.9, 0.9, 0.81, 0.81 after each
+    # frame, and in phase 1 alone 1, 0.9, 0.9, 0.81
+    bits, _ = frame_loop.step_cases(held_blocks(5), 1, [0.1, 0.0], 0.85, start=1.0, first_feedback=1)
+    assert bits[1:, 0].tolist() == [1, 1, 0, 0]
+    swapped, _ = frame_loop.step_cases(held_blocks(5), 1, [0.0, 0.1], 0.85, start=1.0, first_feedback=1)
+    assert swapped[1:, 0].tolist() == [1, 1, 1, 0]
+
+
+def test_negative_leak_grows_the_state():
+    bits, _ = frame_loop.step_cases(held_blocks(3), 1, [-0.1, -0.1], 1.15, start=1.0)
+    assert bits[1:, 0].tolist() == [0, 1]
+
+
+def test_memory_adds_a_share_of_the_step_before():
+    # steps of 1 with memory 0.5 give 1, 2.5, 4 after each frame
+    for threshold, expected in ((2.4, [0, 1, 1]), (2.6, [0, 0, 1]), (4.1, [0, 0, 0])):
+        bits, _ = frame_loop.step_cases(held_blocks(4, step=1.0), 1, [0.0, 0.0], threshold, memory=(0.5, 0.0))
+        assert bits[1:, 0].tolist() == expected
+
+
+def test_memory_reaches_back_in_its_own_order():
+    # one step of 1, then nothing: (0.1, 0.3) leaves 1, 1.1, 1.4 and (0.3, 0.1) leaves 1, 1.3, 1.4
+    steps = np.array([[1.0], [0.0], [0.0], [0.0]])
+    for memory, expected in (((0.1, 0.3), [0, 0, 1]), ((0.3, 0.1), [0, 1, 1])):
+        blocks = [(steps, np.zeros((4, 1)), np.zeros((4, 1), dtype=int))]
+        bits, _ = frame_loop.step_cases(blocks, 1, [0.0, 0.0], 1.2, memory=memory)
+        assert bits[1:, 0].tolist() == expected
+
+
+def test_tail_adds_a_decaying_share_of_the_steps_further_back():
+    # one step of 1 with memory (0, 0) and a tail of 0.1 decaying by 0.5: the third frame after
+    # it adds 0.1 and the fourth 0.05, so the state reads 1, 1, 1, 1.1, 1.15
+    steps = np.zeros((6, 1))
+    steps[0] = 1.0
+    blocks = [(steps, np.zeros((6, 1)), np.zeros((6, 1), dtype=int))]
+    for threshold, expected in ((1.05, [0, 0, 0, 1, 1]), (1.12, [0, 0, 0, 0, 1]), (1.2, [0, 0, 0, 0, 0])):
+        bits, _ = frame_loop.step_cases(blocks, 1, [0.0, 0.0], threshold, memory=(0.0, 0.0), tail=(0.1, 0.5))
+        assert bits[1:, 0].tolist() == expected

@@ -25,8 +25,8 @@ def typical(**changes):
 
 def ideal(**changes):
     # a microvolt threshold settles the exact ties of a noiseless loop the same way every time
-    quiet = {"ota_gain": 1e15, "injection": [0, 0], "comparator_offset": 1e-6, "sense_noise": 0.0,
-             "flicker_1hz": 0.0}
+    quiet = {"ota_gain": 1e15, "injection": [0, 0], "leak": [0, 0], "comparator_offset": 1e-6,
+             "sense_noise": 0.0, "flicker_1hz": 0.0}
     return typical(**{**quiet, **changes})
 
 
@@ -104,9 +104,8 @@ def test_ideal_loop_against_the_textbook_figure():
 
 
 def test_doubled_leak_raises_the_in_band_noise():
-    # gains of 26 and 13 put the leak at 0.02 and 0.04, far above the 0.001 of the band edge
-    low, high = ideal(ota_gain=26), ideal(ota_gain=13)
-    assert high.leak == pytest.approx(2 * low.leak)
+    # leaks of 0.02 and 0.04, far above the 0.001 of the band edge
+    low, high = ideal(leak=[0.02, 0.02]), ideal(leak=[0.04, 0.04])
     frames = model_figures.SETTLING + model_figures.RECORD
 
     # a differenced dither reaches the comparator white, which turns the leak's locked densities into noise
@@ -120,7 +119,7 @@ def test_doubled_leak_raises_the_in_band_noise():
             noise[index] += in_band(density)
 
     bins = np.arange(model_figures.DC_BINS, model_figures.BAND_BIN + 1) / model_figures.RECORD
-    shaped = [np.mean(leak ** 2 + 4 * (1 - leak) * np.sin(np.pi * bins) ** 2) for leak in (low.leak, high.leak)]
+    shaped = [np.mean(leak ** 2 + 4 * (1 - leak) * np.sin(np.pi * bins) ** 2) for leak in (low.leak[0], high.leak[0])]
     expected = 10 * math.log10(shaped[1] / shaped[0])
     assert expected == pytest.approx(6.0, abs=0.1)
     # the loop reads about 0.6 dB under the linear figure, and three seeds of 85 bins scatter by 0.4 dB
