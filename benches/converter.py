@@ -151,20 +151,14 @@ def converter_lines(dc, release, baseline=5e-12, rearm=1.0, top=ROOT / "cells/pa
     ]
 
 
-# calibration frames after the reset: (plates move, feedback bit). Frame 0 carries the release
-# of the integrator reset. Plate frames with FB low (up) and high (down) take OP - ON to about
-# +50 mV from below and from above, and to about -50 mV from above and from below, and two held
-# frames follow each, both times in chop phases 0 and 1. Reaching each state from both sides
-# tells the leak of each chop phase from the memory of the plate frame before, and the plate
-# frames give the step.
 HELD, UP, DOWN = (False, 0), (True, 0), (True, 1)
-CALIBRATION = (HELD,) * 3 + (UP, HELD, HELD, UP, DOWN, HELD, HELD, DOWN, DOWN, HELD, HELD, DOWN, UP, HELD, HELD)
 
 
 def walk(steps, turns, hold):
-    """Calibration frames that walk OP - ON through `steps`, with `hold` held frames after each
-    step but the turns, and one held frame more where needed so that every hold starts in chop
-    phase 0."""
+    """Calibration frames, (plates move, feedback bit), that walk OP - ON through `steps` after
+    the frame that carries the reset release and two held frames, with `hold` held frames after
+    each step but the turns, and one held frame more where needed so that every hold starts in
+    chop phase 0."""
     frames = [HELD] * 3
     for index, step in enumerate(steps):
         frames.append(step)
@@ -176,11 +170,12 @@ def walk(steps, turns, hold):
     return tuple(frames)
 
 
-# the model's calibration walks OP - ON to about +50, +100, (+150), +100, +50, (0), -50, -100,
-# (-150), -100, -50 and 0 mV and holds each for as many frames as the memory reaches, so the leak
-# is read across the integrator's swing from both sides of every state; the states in
-# parentheses turn the walk
-WALK = walk((UP, UP, UP, DOWN, DOWN, DOWN, DOWN, DOWN, DOWN, UP, UP, UP), (2, 5, 8), frame_loop.MEMORY_TERMS)
+# Plate frames with FB low (up) and high (down) walk OP - ON to about +50, +100, (+150), +100,
+# +50, (0), -50, -100, (-150), -100, -50 and 0 mV, and the plates are held at each state for as
+# many frames as the memory reaches. Reaching every state from both sides tells the leak of each
+# chop phase from the memory, across the integrator's swing, and the plate frames give the step.
+# The states in parentheses turn the walk.
+CALIBRATION = walk((UP, UP, UP, DOWN, DOWN, DOWN, DOWN, DOWN, DOWN, UP, UP, UP), (2, 5, 8), frame_loop.MEMORY_TERMS)
 # OP - ON is read in clock 15, after both transfers, where the comparator reads it
 SAMPLE_CLOCK = 15.5
 PLATE_CLOCKS = range(3, 10)
@@ -323,7 +318,7 @@ def frame_steps(states, feedback, schedule=CALIBRATION, decay=None):
         raise measure.MeasureError(f"feedback capacitance is not positive: {feedback}")
     moves = [moves for moves, _ in schedule]
     held = measure.held_fit(states, moves, positions=frame_loop.MEMORY_TERMS, decay=decay, drift=DRIFT_TERMS,
-                            halves=len(schedule) > len(CALIBRATION))
+                            halves=True)
     injection, leak, memory, tail, drift = (held[name] for name in ("injection", "leak", "memory", "tail", "drift"))
     # the leak that a tail decaying 0.05 faster or slower would give
     resolution = 0.0

@@ -43,7 +43,7 @@ def main():
 
     ota = converter.ota_figures(folder)
     offset = converter.comparator_offset(folder, vdd, vcm)
-    blocks = converter.converter_figures(folder, vdd, schedule=converter.WALK)
+    blocks = converter.converter_figures(folder, vdd)
     model = converter.parameters(blocks, ota, offset, vref, temperature, references=(VREF_NOISE, VCM_NOISE))
     nominal = blocks["c_sensor"]
 

@@ -56,7 +56,7 @@ def test_frame_steps_read_the_walk_with_its_tail():
     states = [0.0]
     steps = [0.0] * 3
     further = 0.0
-    for frame, (moves, feedback) in enumerate(converter.WALK):
+    for frame, (moves, feedback) in enumerate(converter.CALIBRATION):
         further = steps[-3] + 0.8 * further
         step = (-7e-5, 2e-5)[frame % 2] - (3e-4, -1e-4)[frame % 2] * states[-1]
         step += 0.01 * steps[-1] + 0.002 * steps[-2] + 5e-4 * further
@@ -64,7 +64,7 @@ def test_frame_steps_read_the_walk_with_its_tail():
             step += SCALE * (PLATES - feedback * FEEDBACK)
         states.append(states[-1] + step)
         steps.append(step)
-    found = converter.frame_steps(states, FEEDBACK, converter.WALK, 0.8)
+    found = converter.frame_steps(states, FEEDBACK, converter.CALIBRATION, 0.8)
     assert found["leak"] == pytest.approx((3e-4, -1e-4), rel=1e-6)
     assert found["drift"] == pytest.approx((0.0, 0.0), abs=1e-12)
     assert 0 < found["leak_resolution"] < 1e-3
@@ -155,9 +155,10 @@ def test_phase_sources_move_the_plates_only_in_the_plate_frames():
     lines = converter.phase_sources(START, 1.8)
     first = 3 * converter.FRAME
     assert edges(lines, "plate", 1.8)[:2] == [(first + 3.0, 1.0), (first + 10.0, 0.0)]
-    assert edges(lines, "fb", 1.8) == [(7 * converter.FRAME, 1.0), (8 * converter.FRAME, 0.0),
-                                       (10 * converter.FRAME, 1.0), (12 * converter.FRAME, 0.0),
-                                       (14 * converter.FRAME, 1.0), (15 * converter.FRAME, 0.0)]
+    # the walk steps down in frames 11, 15, 18, 19, 23 and 26
+    down = [(11, 12), (15, 16), (18, 20), (23, 24), (26, 27)]
+    assert edges(lines, "fb", 1.8) == [(frame * converter.FRAME, level) for span in down
+                                       for frame, level in zip(span, (1.0, 0.0))]
 
 
 def test_phase_sources_hold_the_reset_state_for_the_ac_runs():

@@ -13,7 +13,7 @@ INJECTION = (40e-6, -25e-6)
 MEMORY = (0.009, 0.003)
 STEP = 51e-3
 
-WALK = converter.WALK
+WALK = converter.CALIBRATION
 MOVES = [moves for moves, _ in WALK]
 
 
@@ -108,13 +108,6 @@ def test_halves_read_a_leak_that_acts_on_positive_states_only():
     # the memory of the whole record, which the halves take, reads the bend as a little memory
     assert found["leak_positive"] == pytest.approx((2e-3, 2e-3), rel=0.1)
     assert found["leak_negative"] == pytest.approx((0.0, 0.0), abs=1e-4)
-
-
-def test_calibration_frames_separate_the_leak_from_the_memory():
-    moves = [moves for moves, _ in converter.CALIBRATION]
-    found = measure.held_fit(record(converter.CALIBRATION, memory=(0.009, 0.003)), moves, positions=2)
-    assert found["leak"] == pytest.approx(LEAK, rel=1e-6)
-    assert found["memory"] == pytest.approx((0.009, 0.003), rel=1e-5)
 
 
 @pytest.mark.parametrize("states, moves, message", [
