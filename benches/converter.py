@@ -29,9 +29,11 @@ set ngbehavior=hsa
 RELEASE = 25e-6
 BASELINE = 5e-12
 DELTA = 0.15e-12
-# the calibration frames step at up to 100 ns: against 20 ns the leak, memory and injection of
-# a 45-frame walk at tt agreed to three digits, in 24% less time
-MAX_STEP = 100e-9
+# The calibration frames step at up to 200 ns at a reltol of 1e-3, because no decision of the
+# comparator is read in them. Against 20 ns and 1e-4 the walk at tt gave the same leak within
+# 1e-6 a frame, the injection within 0.3 uV and the memory within 4e-5, in about half the time.
+MAX_STEP = 200e-9
+RELTOL = 1e-3
 # the held frames drift slowly after the reset, and a quadratic in time took the residual of the
 # walk's fit from 4.1 to 0.4 uV at tt; a cubic follows the walk's own shape and takes the leak too
 DRIFT_TERMS = 2
@@ -294,7 +296,7 @@ def clocked_states(spice, start, frames):
     from a transient of the deck that phase_sources drives."""
     # trapezoidal steps stopped at a phase edge in one mismatch sample (timestep too small at
     # the EXR meter), so the clocked frames integrate with gear
-    spice.run("option method=gear")
+    spice.run(f"option method=gear reltol={RELTOL:g}")
     spice.run("save v(xdut.op) v(xdut.on)")
     spice.run(f"tran 20n {start + frames * FRAME * TCLK:.6e} 0 {MAX_STEP:.3e}")
     spice.run("let integrated = v(xdut.op) - v(xdut.on)")
