@@ -287,17 +287,20 @@ def frame_noise(parameters, frames, chopped, seed):
     return white_scale * white + flicker_scale * sign * flicker
 
 
-def branch_steps(parameters, capacitance, phase):
+def branch_steps(parameters, capacitance, phase, static=None):
     """(low, difference): the change of OP - ON over a frame with FB low (V), for the net plate
     capacitance of each frame and its chop phase, and what FB high adds to it.
 
-    The measured branches add k e_b(C - C0) to the straight step k (C - b (CREF + CHR))."""
+    The measured branches add k e_b(S - C0) to the straight step k (C - b (CREF + CHR)), with S
+    the static part of the net plate capacitance (the sensor, the trim and the input, without the
+    dither and the noise), the whole of it when static is None, because the branches were fitted
+    with the dither held still."""
     p = parameters
     k = p.scale
     low = k * capacitance + np.asarray(p.injection)[phase]
     difference = -k * p.c_feedback
     if any(p.branch_low) or any(p.branch_high):
-        shifted = capacitance - p.branch_origin
+        shifted = (capacitance if static is None else np.broadcast_to(static, low.shape)) - p.branch_origin
         errors = [offset + shifted * (slope + shifted * curve) for offset, slope, curve in (p.branch_low, p.branch_high)]
         low += k * errors[0]
         difference = difference + k * (errors[1] - errors[0])
@@ -357,13 +360,15 @@ def step_cases(blocks, cases, leak, threshold, start=0.0, first_feedback=0, memo
     return np.concatenate(chunks), longest
 
 
-def frame_blocks(capacitance, phase, parameters, block=BLOCK):
-    """(low, difference, phase) blocks of one capacitance record (frames,) and its chop phases."""
+def frame_blocks(capacitance, phase, parameters, static, block=BLOCK):
+    """(low, difference, phase) blocks of one capacitance record (frames,), its chop phases and
+    its static part."""
     capacitance = np.asarray(capacitance, dtype=float)[:, None]
+    static = np.asarray(static, dtype=float)[:, None]
     phase = np.asarray(phase)[:, None]
     for begin in range(0, capacitance.shape[0], block):
         span = slice(begin, begin + block)
-        yield branch_steps(parameters, capacitance[span], phase[span]) + (phase[span],)
+        yield branch_steps(parameters, capacitance[span], phase[span], static[span]) + (phase[span],)
 
 
 def run(parameters, baseline, code, delta, frames, chopped=True, noise=None, seed=1, start=0.0,
@@ -381,12 +386,13 @@ def run(parameters, baseline, code, delta, frames, chopped=True, noise=None, see
     start = number(start, "start")
     p = parameters
 
-    capacitance = input_capacitance(p, baseline, code, delta, frames)
+    static = input_capacitance(p, baseline, code, delta, frames)
+    capacitance = static
     if dither:
         capacitance = capacitance + dither_charge(p, frames)
     if noise:
         capacitance = capacitance + frame_noise(p, frames, chopped, seed)
-    bits, _ = step_cases(frame_blocks(capacitance, chop_phases(frames, chopped), p), 1,
+    bits, _ = step_cases(frame_blocks(capacitance, chop_phases(frames, chopped), p, static), 1,
                          p.leak, p.comparator_offset, start, first_feedback, p.memory, (p.tail, p.tail_decay))
     return bits[:, 0].astype(int)
 

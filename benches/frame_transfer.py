@@ -356,9 +356,10 @@ def transfer_sndr(found, run):
     measured = dataclasses.replace(straight, branch_low=low, branch_high=high, branch_origin=origin)
     figures = {}
     for name, parameters in (("straight", straight), ("measured", measured)):
-        found_sweep = model_figures.sweep(parameters, model.SNDR_BASELINES, model.RESIDUAL_STEPS, model.TONES,
-                                          (None,), nominal=nominal)
-        figures[name] = (float(found_sweep.sndr.min()), float(found_sweep.sndr.mean()))
+        for dither in (True, False):
+            found_sweep = model_figures.sweep(parameters, model.SNDR_BASELINES, model.RESIDUAL_STEPS, model.TONES,
+                                              (None,), dither=dither, nominal=nominal)
+            figures[name, dither] = (float(found_sweep.sndr.min()), float(found_sweep.sndr.mean()))
     return figures
 
 
@@ -406,10 +407,10 @@ def main():
               f"from {state * 1e3:.2f} mV: step {step * 1e3:.5f} mV")
 
     figures = transfer_sndr(found, run)
-    print(f"sndr_straight_noiseless_db = {figures['straight'][0]:.2f}")
-    print(f"sndr_straight_noiseless_mean_db = {figures['straight'][1]:.2f}")
-    print(f"sndr_transfer_noiseless_db = {figures['measured'][0]:.2f}")
-    print(f"sndr_transfer_noiseless_mean_db = {figures['measured'][1]:.2f}")
+    for name, label in (("straight", "straight"), ("measured", "transfer")):
+        print(f"sndr_{label}_noiseless_db = {figures[name, True][0]:.2f}")
+        print(f"sndr_{label}_noiseless_mean_db = {figures[name, True][1]:.2f}")
+        print(f"sndr_{label}_noiseless_undithered_db = {figures[name, False][0]:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time: {used.ru_utime + used.ru_stime:.1f} s")
 

@@ -146,11 +146,11 @@ def simulate(parameters, cases, frames=SETTLING + RECORD, nominal=None, block=fr
         for begin in range(0, frames, block):
             span = slice(begin, min(begin + block, frames))
             phase = (np.arange(span.start, span.stop) % frame_loop.CHOP_PHASES)[:, None] * chopped
-            capacitance = np.take(sines[span], tone_index, axis=1)
-            capacitance += fixed + dither[span]
+            static = np.take(sines[span], tone_index, axis=1) + fixed
+            capacitance = static + dither[span]
             capacitance += np.take(whites[span], seed_index, axis=1) * scales[:, 0]
             capacitance += (1 - 2 * phase) * np.take(flickers[span], seed_index, axis=1) * scales[:, 1]
-            yield frame_loop.branch_steps(p, capacitance, phase) + (phase,)
+            yield frame_loop.branch_steps(p, capacitance, phase, static) + (phase,)
 
     return frame_loop.step_cases(blocks(), len(cases), leak, p.comparator_offset, memory=p.memory,
                                  tail=(p.tail, p.tail_decay))

@@ -332,6 +332,20 @@ def test_branch_errors_act_as_input_capacitance():
                                         k * (origin + 0.1e-12 - parameters.c_feedback + 1e9 * 0.1e-12 ** 2)])
 
 
+def test_branch_errors_follow_the_static_input_alone():
+    # a 0.2 pF dither step on a curved branch takes the straight step; the branch reads the static input
+    origin = 0.45e-12
+    parameters = typical(injection=[0.0, 0.0], branch_origin=origin, branch_low=[0.0, 0.0, 1e9],
+                         branch_high=[0.0, 0.0, 1e9])
+    static = np.array([[origin + 0.1e-12]])
+    dithered = static + 0.2e-12
+    k = parameters.scale
+    low, _ = frame_loop.branch_steps(parameters, dithered, np.zeros((1, 1), dtype=int), static)
+    assert low[0, 0] == pytest.approx(k * (origin + 0.3e-12 + 1e9 * 0.1e-12 ** 2))
+    whole, _ = frame_loop.branch_steps(parameters, dithered, np.zeros((1, 1), dtype=int))
+    assert whole[0, 0] == pytest.approx(k * (origin + 0.3e-12 + 1e9 * 0.3e-12 ** 2))
+
+
 # references
 
 def test_reference_noise_adds_its_sampled_terms():
