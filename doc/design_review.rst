@@ -253,3 +253,68 @@ A fresh reviewer read only the specification and the plan with the dither plates
      - low
      - The figure is corrected. The model takes C_SNS with the dither plates.
      - *model* (sndr)
+
+Review of the dithered loop's model
+-----------------------------------
+
+A fresh reviewer read the dithered, self-restarting loop and its model against the specification and ran the project's model code on the parameters of a clean-clone CI run, and a whole-converter transient of its own with the plates held after three plate frames.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The frame-transfer bench's noiseless SNDR with the measured branches (84.5 dB at tt, 79.4 dB at ss_cold, 82.5 dB at ff_hot) evaluated the branch polynomials on the whole net plate capacitance, dither and noise included, although the branches were fitted with the dither held still, so a dither step of up to 200 fF took a decision-dependent gain and a square term that the loop does not shape. With the branches on the static input tt reads about 90.4 dB.
+     - medium
+     - The branches are evaluated on the static net plate capacitance alone (the sensor, the trim and the input), and the dither and the noise take the straight step. The bench prints the undithered figure beside the dithered one.
+     - ``frame_transfer`` at every corner
+   * - 29
+     - The fit of single frame steps leaves 24 to 34 aF a frame, so its deviations from a straight line (3.1, 16.4 and 15.9 aF) cannot be told apart, while the 84 dB row hangs on the transfer at about 10 aF.
+     - medium
+     - Not built yet. The bench still fits single frame steps, so the transfer's shape at 10 aF stays open on the pending list, and the SNDR row is taken with one straight step.
+     - ``frame_transfer`` (transfer_dev_af, fit_residual_af), the pending list
+   * - 30
+     - The model took the leak per frame from C_SNS / (A CINT) with the OTA's DC gain (3.5e-5 at ss_cold). Measured on the whole converter with the plates held after three plate frames, the leak was 1.0 to 1.3e-3 a frame at ss_cold, about 1.5e-4 at tt and about -1.5e-4 at ff_hot, and the first held frame carried 0.87% of the last plate frame's step at ss_cold. With that leak the model's worst case fell under 84 dB at ss_cold.
+     - high
+     - The leak came from the output chopper after the second stage, whose swaps flipped the core's outputs and left the summing nodes unsettled when the transfers opened. The second chopper now sits between the OTA's stages, inside the Miller loop. The model bench measures the leak of each chop phase, the memory of the two frames before and the common-mode tail on a walk of the whole converter across ±150 mV at its corner and sample, and the model steps the loop with them. The leak is now 8.0e-5 at tt, 8.8e-5 at ss_cold and 1.86e-4 at ff_hot, against 1.21e-3 at ss_cold before, and the worst case 85.25, 85.93 and 85.04 dB.
+     - *model* (sndr, sndr_mismatch), ``integrator_leak``, ``integrator_leak_mismatch``
+
+Review of the second chopper between the stages
+-----------------------------------------------
+
+A fresh reviewer read the specification and the plan with the second chopper moved inside the Miller loop, and worked the change with a numpy frame model, a small-signal model of the Miller loop and a linear ngspice integrator with ideal switches, with the switch thresholds taken from the kit's published device tables. It found no case that fails a row. Checked with no fault: the Miller loop's stability in the three feedback states and both chop states (the switches sit outside the nulling branch, and their pole lies above 70 MHz), the gap between the chop phases, the switches' kT/C and charge injection at the first-stage node, the unchopped flicker of the second stage (about 0.2 aF in band against 3.1 aF of kT/C), the offset step against the transfers' timing, start-up and overload, and the supply current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The second chopper's lvt nfets of W/L = 1/0.15 um sit at the second stage's gate voltage (0.62 V at ss_cold), where body effect and the short-channel threshold leave about 0.12 to 0.15 V of overdrive at ss, -20 C, 1.62 V, and 3.5 to 7 kohm of on-resistance. No row fails, since the phase margin moves by under 1.6 deg for 20 kohm.
+     - low
+     - No change. The extracted OTA keeps 74.6 deg of margin in reset and 91.2 deg in transfer at ss_cold.
+     - ``ota_ac`` (extracted, ss_cold), ``signoff/ota.toml``
+   * - 32
+     - At each swap the input-pair gates move between SP and SN while the first-stage outputs flip, so a charge of twice the gate-drain capacitance times the second stage's input (its offset and Vout / A2) reaches CINT every frame, about 0.1% of the span per 10 mV of second-stage offset. A `.noise` run with the choppers held does not see it.
+     - low
+     - No change. The model takes the injection of each chop phase and the leak from the calibration walk on the transistors, which hold this charge, and the input-pair gates and the first-stage outputs are kept apart in the layout.
+     - *model* (injection, leak), ``integrator_leak``
+   * - 33
+     - The stretch row of 1 Hz noise, unchopped over chopped, tops out at about 13 to 15 dB with the sense node's kT/C counted, whatever the OTA.
+     - low
+     - No change. The row gates nothing and stays on the pending list with its analysis.
+     - *model* (chop_gain_db)
+   * - 34
+     - The documents gave the whole clock between the chop swap and the transfers, and OP - ON reading up to 40% low in clock 1, as reasons that no longer hold with the outputs unflipped; OP - ON now moves at a swap only by the offset ripple.
+     - low
+     - The reasons are restated. The clock between the swap and the transfers is kept, because the chopped offset step still settles in it.
+     - ``logic`` (asserted gaps)

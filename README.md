@@ -20,14 +20,14 @@ padchop is a chopped first-order charge-balancing capacitance-to-digital convert
 
 ## Operation
 
-A frame is 16 periods of the 960 kHz clock and makes one decision. The sense node SNS is connected to the summing node SP in clocks 2 to 7 and to SN in clocks 9 to 14, and is tied to VCM in the other clocks. The plates move in clock 3 and return in clock 10, so each frame moves a differential charge of 2 VREF (CS + CO - CR - CT - FB (CREF + CHR)) into the integrator and no common-mode charge. CHOP swaps both choppers in clock 0, a whole clock away from either transfer, and the comparator is strobed in clock 15. FB takes the decision at the next clock 0.
+A frame is 16 periods of the 960 kHz clock and makes one decision. The sense node SNS is connected to the summing node SP in clocks 2 to 7 and to SN in clocks 9 to 14, and is tied to VCM in the other clocks. The plates move in clock 3 and return in clock 10, so each frame moves a differential charge of 2 VREF (CS + CO - CR - CT - FB (CREF + CHR)) into the integrator and no common-mode charge. CHOP swaps both choppers in clock 0, a whole clock away from either transfer, and the comparator is strobed in clock 15. The second chopper sits between the OTA's two stages, inside the Miller loop, so a swap flips only the first stage's output of a few millivolts, and the second stage and the integrator's outputs never move with it. FB takes the decision at the next clock 0.
 
 With the trim code that cancels the baseline, the mean of FB is (dC + CO) / (CREF + CHR). CO is 0.3 pF and CHR 0.6 pF, of the same 12.1 um plate as the 0.3 pF CREF, so a 0.15 pF input gives a density of 0.5 at the typical corner and the 0.3 pF span maps to 0.33 to 0.67.
 
 | Clock | P2 | P1 | Tie | PLATE | Event |
 |---|---|---|---|---|---|
 | 0 | 0 | 0 | 1 | A | CHOP toggles, FB takes the decision of clock 15 |
-| 1 | 0 | 0 | 1 | A | the OTA settles after the chop swap |
+| 1 | 0 | 0 | 1 | A | the OTA settles the chopped offset step |
 | 2 to 7 | 1 | 0 | 0 | A, then B from clock 3 | SNS on SP |
 | 8 | 0 | 0 | 1 | B | SNS dumps its sample into VCM |
 | 9 to 14 | 0 | 1 | 0 | B, then A from clock 10 | SNS on SN |
@@ -68,45 +68,45 @@ The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n, comp, chop_en and t
 | Block | File | Content |
 |---|---|---|
 | bias | `cells/bias.spice` | beta multiplier on res_high_po with start-up, cascoded 1 uA outputs |
-| ota | `cells/ota.spice` | input chopper, two-stage Miller OTA with nulling resistors, resistive-sense CMFB, output chopper, an RC filter on the mirror gates shorted in reset; the drawn core |
+| ota | `cells/ota.spice` | input chopper, two-stage Miller OTA with nulling resistors and the second chopper between its stages, resistive-sense CMFB, an RC filter on the mirror gates shorted in reset; the drawn core |
 | excite | `cells/excite.spice` | plate drivers behind level shifters on VREF, CREF, CHR, CO and the dither plates, transfer switches, the sense-node tie with its break-before-make logic |
 | trim | `cells/trim.spice` | seven binary groups of 2.065 um cap_mim_m3_1 units, pass devices in the VREF domain |
 | comparator | `cells/comparator.spice` | lvt preamplifier, StrongARM latch, NAND set-reset latch |
 | integrator | `cells/integrator.spice` | the OTA, CINT of 25 pF a side, anchors of 34 pF from each summing node to VCM, and the reset switches |
 | padchop | `cells/padchop.spice` | the analog top level |
 
-The OTA core is drawn by `layout/ota.py` (klayout.db) and measures 278.8 by 456.2 um. Its input pair is a common-centroid checkerboard with dummies, the first-stage loads and CMFB diodes are common-centroid, the CMFB pair and second stage are interdigitated, every matched group sits in its own guard ring, and the choppers sit beside the pair. The Miller and bypass capacitors are cap_mim_m3_1 and every resistor is res_high_po. `doc/ota_layout.png` is made from the GDS by `layout/plot.py`.
+The OTA core is drawn by `layout/ota.py` (klayout.db) and measures 278.8 by 451.8 um. Its input pair is a common-centroid checkerboard with dummies, the first-stage loads and CMFB diodes are common-centroid, the CMFB pair and second stage are interdigitated, every matched group sits in its own guard ring, and the choppers sit beside the pair. The Miller and bypass capacitors are cap_mim_m3_1 and every resistor is res_high_po. `doc/ota_layout.png` is made from the GDS by `layout/plot.py`.
 
 ![OTA core layout](doc/ota_layout.png)
 
 ## Results
 
-The figures below come from `signoff sim signoff/padchop.toml BENCH` run bench by bench at each row's corners and samples on the tree of commit cb285d2, outside CI (the dithered converter), except where the Source column names the release run: `signoff run --release` of `signoff/padchop.toml` and `signoff/ota.toml` on commit fea7fd4, whose OTA, bias and comparator have not changed since. The OTA core is simulated from its extracted layout, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the frame model with parameters measured on the transistors at the same corner and sample, and their noise is an estimate from `.noise`. The datasheet (`doc/datasheet.md`) ends in the same figures.
+The figures below come from `.ci/run` on a clean clone of commit 20df4dd with an empty HOME (8 cores): its `signoff run` of `signoff/padchop.toml` and of `signoff/ota.toml`. The OTA core is simulated from its extracted layout, and every other block from its schematic with junction areas and estimated wire loads. Model figures come from the frame model with parameters measured on the transistors at the same corner and sample, and their noise is an estimate from `.noise`. The datasheet (`doc/datasheet.md`) ends in the same figures.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| SNDR in 10 Hz at OSR 3000, full-span sine, worst of a sweep of 384 cases (baselines 4.5, 5.0 and 5.5 pF, 8 residuals across a trim step, 4 tones, 4 seeds), references at their noise limits | at least 84 dB | 85.09 dB | ff_hot (85.54 at tt, 85.91 at ss_cold; means 86.74, 87.36 and 87.76 dB) | model |
-| SNDR, typical with mismatch (8 samples) | at least 84 dB | 85.36 dB | tt (85.36 to 85.98) | model |
-| Residual baseline after trim, 4.5 to 5.5 pF | at most 2% | 1.974% | ss_cold (1.630% at tt, 1.267% at ff_hot) | model |
-| Residual baseline after trim, with mismatch (8 samples) | at most 2% | 1.698% | tt | model |
-| Residual baseline before trim | reported | 333.1 to 333.4% | every corner | model |
-| 1 Hz noise, unchopped over chopped, mean of seeds 1 to 6 (stretch) | at least 20 dB | 11.58 dB, not met | ff_hot (13.74 at tt, 15.31 at ss_cold) | model |
+| SNDR in 10 Hz at OSR 3000, full-span sine, worst of a sweep of 384 cases (baselines 4.5, 5.0 and 5.5 pF, 8 residuals across a trim step, 4 tones, 4 seeds), references at their noise limits, measured leak and memory | at least 84 dB | 85.04 dB | ff_hot (85.25 at tt, 85.93 at ss_cold; means 86.63, 87.27 and 87.57 dB) | model |
+| SNDR, typical with mismatch (8 samples) | at least 84 dB | 85.24 dB | tt (85.24 to 85.80) | model |
+| Residual baseline after trim, 4.5 to 5.5 pF | at most 2% | 1.979% | ss_cold (1.634% at tt, 1.183% at ff_hot) | model |
+| Residual baseline after trim, with mismatch (8 samples) | at most 2% | 1.678% | tt | model |
+| Residual baseline before trim | reported | 333.0 to 333.3% | every corner | model |
+| 1 Hz noise, unchopped over chopped, mean of seeds 1 to 6 (stretch) | at least 20 dB | 11.55 dB, not met | ff_hot (13.66 at tt, 15.59 at ss_cold) | model |
 | Density over 48 decisions at 0.15 pF, typical | 0.46 to 0.54 | 0.521 | tt | loop |
 | Density, every corner | 0.44 to 0.56 | 0.542 | ff_hot (0.521 at tt, 0.500 at ss_cold) | loop |
 | Density, typical with mismatch (3 samples) | 0.46 to 0.54 | 0.521 | tt | loop |
 | Model density against transistors over the same 48 decisions | at most 4% | 0.0% | every corner | loop with the model |
 | Supply current, typical | at most 60 uA | 42.5 uA | tt (32.9 at ss_cold, 58.5 at ff_hot) | loop |
-| OTA DC gain under the integrator load | at least 70 dB | 83.1 dB | ss_cold | ota_ac, release run |
-| Differential loop phase margin, worst of three states | at least 60 deg | 68.3 deg | ss_cold, in reset (77.0 at ff_hot) | ota_ac, release run |
-| CMFB phase margin | at least 45 deg | 91.3 deg | ff_hot | ota_ac, release run |
-| Bias start-up | at most 20 us | 4.68 us | ss_cold | startup (schematic), release run |
-| Bias start-up with mismatch (8 samples) | at most 20 us | 3.29 us | tt | startup (schematic), release run |
-| Sequencer testbench failures and unknown outputs | 0 | 0 and 0 | one run | Icarus, logic, on the tree of 6b34402 |
-| Sequencer routed by the stock OpenROAD flow, violations | 0 | 0 | one run | flow, on the tree of 6b34402 |
-| Sequencer worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.174 and 0.119 ns | one run | flow, the flow's own extraction, on the tree of 6b34402 |
-| Extracted OTA gain and phase margin (`signoff/ota.toml`) | 70 dB, 60 deg | 83.1 dB, 68.3 deg | ss_cold | ota_ac, release run |
+| OTA DC gain under the integrator load | at least 70 dB | 83.1 dB | ss_cold | ota_ac |
+| Differential loop phase margin, worst of three states | at least 60 deg | 74.6 deg | ss_cold, in reset (79.3 at tt, 78.9 at ff_hot) | ota_ac |
+| CMFB phase margin | at least 45 deg | 91.3 deg | ff_hot | ota_ac |
+| Bias start-up | at most 20 us | 4.68 us | ss_cold | startup (schematic) |
+| Bias start-up with mismatch (8 samples) | at most 20 us | 3.29 us | tt | startup (schematic) |
+| Sequencer testbench failures and unknown outputs | 0 | 0 and 0 | one run | Icarus, logic |
+| Sequencer routed by the stock OpenROAD flow, violations | 0 | 0 | one run | flow |
+| Sequencer worst slack, slow and fast corner, 5% derate | at least 0 ns | 0.174 and 0.119 ns | one run | flow, the flow's own extraction |
+| Extracted OTA gain and phase margin (`signoff/ota.toml`) | 70 dB, 60 deg | 83.1 dB, 74.6 deg | ss_cold | ota_ac |
 
-The sweep's worst case lies at 5.5012 pF with -0.196 fF left after the code, a tone at 4.69 Hz and seed 1 at tt, at 5.0015 pF, +1.490 fF, 2.63 Hz and seed 1 at ss_cold, and at 5.5000 pF, +0.198 fF, 7.67 Hz and seed 1 at ff_hot. Without the dither the worst cases were 83.23, 83.35 and 84.64 dB, and without any noise 86.95, 83.67 and 90.39 dB against 91.50, 89.72 and 91.68 dB with it. `doc/model.md` gives the whole sweep, a denser one (85.09 to 85.76 dB over 3456 cases a corner) and mismatch at the extremes (84.94 to 86.18 dB).
+The sweep's worst case lies at 5.5012 pF with -0.171 fF left after the code, a tone at 1.49 Hz and seed 2 at tt, at 5.5000 pF, +0.203 fF, 1.49 Hz and seed 2 at ss_cold, and at 5.0070 pF, +2.452 fF, 4.69 Hz and seed 1 at ff_hot. Without the dither the worst cases are 83.86, 83.46 and 83.33 dB, and without any noise 85.72, 85.69 and 86.68 dB against 91.10, 89.64 and 92.44 dB with it. The model steps the loop with the leak of each chop phase, the memory and its tail that its calibration walk measures on the transistors at the same corner and sample. The leak is resolved to about 1e-4 a frame, and moving it by 1e-4 either way moves the worst case by at most 0.33 dB (ss_cold, with the parameters of the same runs). `doc/model.md` gives the whole sweep and mismatch at the extremes; the denser sweep of `make sweep` was not rerun with the moved chopper.
 
 The span uses densities 0.33 to 0.67, so the 0.04 window of the density rows is 36 fF of input, 12% of the 0.3 pF span, and one decision in 48 is 18.75 fF. The density rows therefore catch a broken converter, not a gain error of a few percent. The model's agreement row carries the accuracy of the model against the transistors, bit for bit over the same 48 decisions with the sequencer's dither; over dC of 0 to 0.3 pF at tt the model's density equalled the transistors' at all six points before the dither (`make transfer` on commit bea9303).
 
@@ -114,25 +114,27 @@ The project's own rows hold the cases of the design reviews on the transistors.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Sense-node noise, `.noise` weighted for the two samples of a frame (an estimate) | at most 27.2 uV | 26.1 uV | ff_hot (21.6 at tt, 17.8 at ss_cold) | ota_noise, release run |
-| OTA current within 1% before the reset ends | at most 58 us | 12.8 us | ss_cold | ota_start, release run |
+| Sense-node noise, `.noise` weighted for the two samples of a frame (an estimate) | at most 27.2 uV | 26.4 uV | ff_hot (21.9 at tt, 18.3 at ss_cold) | ota_noise |
+| OTA current within 1% before the reset ends | at most 58 us | 12.8 us | ss_cold | ota_start |
 | Share of the plate charge that the integrator takes, steady-state frame steps at dC of 0 and 0.3 pF, the smaller branch | at least 0.7 | 0.936 | ff_hot (0.940 at tt, 0.942 at ss_cold) | frame_transfer |
 | Residual baseline after the trim search on the transistors, baselines 4.5 to 5.5 pF | at most 2% | 1.563% | tt (0.147% at ss_cold, 1.333% at ff_hot) | trim_span |
 | Sense node against VCM at the end of reset, from either rail | at most 5 mV | 0 mV | every corner | reset_sense |
 | Summing-node common mode with 1 nA drawn from each summing node | within 20 mV | -2.52 mV | ff_hot | loop_leak |
 | Density with 1 nA drawn from each summing node | 0.44 to 0.56 | 0.542 | ff_hot | loop_leak |
-| Comparator wrong decisions at 0.5 mV | 0 | 0 | every corner | comparator (schematic), release run |
-| Comparator offset, 3 sigma of 8 samples | at most 10 mV | 3.3 mV | tt | comparator (schematic), release run |
+| Comparator wrong decisions at 0.5 mV | 0 | 0 | every corner | comparator (schematic) |
+| Comparator offset, 3 sigma of 8 samples | at most 10 mV | 3.3 mV | tt | comparator (schematic) |
 | VREF current with VDD stepped from its corner value to 0 V | at most 1 uA | 0.53 uA | ff_hot (0.011 at tt, 0.0008 at ss_cold) | vref_sequence |
 | Density over the 48 decisions after code 0 is replaced by the searched code, without an rst_n pulse | 0.44 to 0.56 | 0.521 | tt | overload |
 | The same with a one-clock rst_n pulse | 0.44 to 0.56 | 0.521 | tt | overload_reset |
 | Longest run of equal decisions over the SNDR sweep (the sequencer restarts at 8) | at most 7 | 4 | ff_hot (3 at tt and ss_cold) | model |
+| Leak per frame with the plates held, signed, the larger of the two chop phases, from the model's calibration walk (resolved to about 1e-4) | within 5e-4 | 1.86e-4 | ff_hot (8.0e-5 at tt, 8.8e-5 at ss_cold) | model bench, transistors |
+| The same, typical with mismatch (8 samples) | within 5e-4 | 2.23e-4 | tt (-9.1e-5 to 2.23e-4) | model bench, transistors |
 
-The frame-transfer bench also prints each branch's slope and curvature, the transfer's deviation from one straight line, and the noiseless SNDR of the model stepped with the measured branches. It fits the branches to 24 to 34 aF a frame, while the SNDR row hangs on the transfer at about 10 aF, so its deviation (3.1 to 16.4 aF over the corners) and its noiseless SNDR with the measured branches (79.4 to 84.5 dB, against 89.7 to 91.7 dB with one straight step) neither hold nor clear the row; the item is open in `signoff/pending`, and `doc/model.md` gives the figures.
+The frame-transfer bench also prints each branch's slope and curvature, the transfer's deviation from one straight line, and the noiseless SNDR of the model stepped with the measured branches on the static input. It fits the branches to 17 to 34 aF a frame, while the SNDR row hangs on the transfer at about 10 aF, so its deviation (4.3 to 23.8 aF over the corners) and its noiseless SNDR with the measured branches (77.9 to 89.5 dB, against 89.6 to 92.4 dB with one straight step) neither hold nor clear the row; the item is open in `signoff/pending`, and `doc/model.md` gives the figures.
 
-The planted faults of the release run were caught as follows: reset_gates_swapped by transfer_share, trim_msb_extra_unit by baseline_trimmed (2.61 to 3.90% against 2%), p1_overlaps_strobe by the sequencer testbench, and well_tie_open by LVS. With transfer_share now in the frame-transfer bench, the patched copy of reset_gates_swapped reads a share of the feedback charge of -0.0003, -0.0010 and -0.0002 at tt, ss_cold and ff_hot over its first frames, and the bench prints that share and stops (`signoff sim` of the patched copy at the three corners, 2.4 minutes).
+The planted faults were caught in the same run as follows: reset_gates_swapped by transfer_share (the patched copy reads a share of the feedback charge of -0.0003, -0.0006 and -0.0002 at tt, ss_cold and ff_hot over its first frames, and the bench prints that share and stops), trim_msb_extra_unit by baseline_trimmed (2.52 to 3.90% over the corners, against 2%), p1_overlaps_strobe by the sequencer testbench (687 failures), and well_tie_open by LVS.
 
-In `.ci/run` on a clean clone of commit d9990d4 with an empty HOME (8 cores), the spec rows took 1376 s, the faults 418 s, and the whole run 1798 s (30.0 minutes, with no margin under the 30-minute aim); both configurations ended SIGNOFF PASS. A whole-converter loop run there took 532 to 687 s of ngspice CPU time with seven other runs beside it, and an overload run 652 to 668 s.
+In `.ci/run` on a clean clone of commit 20df4dd with an empty HOME (8 cores, with two other simulations running beside it for most of the run), the spec rows took 2087 s, the faults 687 s and the whole run 2777 s (46.3 minutes), over the 30-minute aim, which stays open in `signoff/pending`; both configurations ended SIGNOFF PASS and the 289 unit tests passed. A whole-converter loop run there took 620 to 851 s of ngspice CPU time, a model run 225 to 299 s, and a frame-transfer run 665 to 701 s.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -140,7 +142,7 @@ Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow, and the whole loop at ff, 85 C, 1.62 V (`make crossings` on commit 3348a01, with the extracted OTA core and every other block as schematic). The table is in `doc/crossings.md`. Every row held at every crossing. The smallest margins were 64.2 deg of differential phase margin at ss, -20 C, 1.62 V with the passives low, and 25.9 uV of sense-node noise at ff, 85 C, 1.62 V against its 27.2 uV limit. The loop gave 0.542 at ff, 85 C, 1.62 V, with 56.9 uA of supply current.
 
-Mismatch at the extremes (`make mismatch` on commit 6b34402 with the dither, `doc/mismatch.md`) gave a loop density of 0.500 at ss_cold and 0.542 at ff_hot in each of three samples, none crossing the 0.44 to 0.56 rows, and a model SNDR, worst of the row's sweep, of 85.69 to 86.18 dB at ss_cold and 84.94 to 85.47 dB at ff_hot over four samples. The comparator's offset stayed within -5.2 to 3.7 mV at 3 sigma of eight samples, the bias started within 4.70 us, and the OTA's offset with the choppers held still was 0.53 mV sigma at every corner, which the chopper moves to 30 kHz. The residual baseline after trim of those model samples was 1.979 to 2.039% at ss_cold, one of four above the 2% row; no row holds it with mismatch at the extremes yet, and the trim margin is the next piece of work. The crossings were not rerun with the dither.
+Mismatch at the extremes (`make mismatch` on commit 913f5d0, with the second chopper between the OTA's stages and the model calibrated on the walk, `doc/mismatch.md`) gave a loop density of 0.500 at ss_cold and 0.542 at ff_hot in each of three samples, none crossing the 0.44 to 0.56 rows, and a model SNDR, worst of the row's sweep, of 85.56 to 85.99 dB at ss_cold and 84.79 to 85.12 dB at ff_hot over four samples, with a measured leak of -5.5e-5 to 2.0e-4 and -5.1e-5 to 3.5e-4 a frame. The comparator's offset stayed within -5.2 to 3.7 mV at 3 sigma of eight samples, the bias started within 4.70 us, and the OTA's offset with the choppers held still was 0.64 mV sigma at every corner, which the chopper moves to 30 kHz. The residual baseline after trim of those model samples was 1.986 to 2.027% at ss_cold, one of four above the 2% row; no row holds it with mismatch at the extremes yet, and the trim margin is the next piece of work. The crossings were not rerun with the dither or the moved chopper.
 
 ## Tools and tests
 
@@ -161,7 +163,7 @@ The project needs the `signoff` sign-off command, ngspice 45 with its d_cosim co
 
 The loop bench (`benches/loop.py`) sizes the bench sensor at each corner from the kit's MIM parameters, so the sensor keeps its stated capacitance while the on-chip capacitors move. It then searches the trim code in AC runs in the reset state, picks the nearest code over all 128, and runs the transient with the sequencer in d_cosim. At each corner it also clocks the model's calibration frames in the session of its search and compares the model's 48 decisions with the transistors'.
 
-The model of errors and noise (`benches/frame_loop.py`, `benches/model_figures.py`, run by `benches/model.py`) steps the loop frame by frame with parameters measured at its own corner and sample. Its equations, parameters and figures are in `doc/model.md`.
+The model of errors and noise (`benches/frame_loop.py`, `benches/model_figures.py`, run by `benches/model.py`) steps the loop frame by frame with parameters measured at its own corner and sample. Its calibration clocks the whole converter from the board through a walk of 38 frames, which takes OP - ON to ±50 and ±100 mV from both sides with turns at ±150 mV and holds the plates at each state, and a fit of the held frames gives the leak of each chop phase, the memory of the two frames before and the tail of the summing nodes' common mode. The loop bench and the frame-transfer bench calibrate their models with the same walk. Its equations, parameters and figures are in `doc/model.md`.
 
 The frame-transfer bench (`benches/frame_transfer.py`) clocks the whole converter from the board with FB set by an ideal first-order loop, fits the frame step of each FB level against dC in steady state, gives the share row from it, and steps the frame model with the measured branches for a noiseless SNDR (`doc/model.md`).
 

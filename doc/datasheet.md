@@ -23,7 +23,7 @@ padchop is a capacitance-to-digital converter for a differential MEMS pressure s
 |---|---|
 | excite | plate drivers on VREF behind level shifters, CREF (0.3 pF), CHR (0.6 pF), CO (0.3 pF), the transfer switches and the sense-node tie |
 | trim | seven binary groups of 2.065 um cap_mim_m3_1 units (9.8 fF typical) |
-| ota | input chopper, two-stage fully differential Miller OTA, resistive-sense CMFB, output chopper (the drawn core) |
+| ota | input chopper, two-stage fully differential Miller OTA with the second chopper between its stages, resistive-sense CMFB (the drawn core) |
 | integrator | the OTA, CINT, the anchors CK from each summing node to VCM, the reset switches |
 | comparator | preamplifier, StrongARM latch, set-reset latch |
 | bias | constant-gm beta multiplier on res_high_po with start-up |
@@ -70,38 +70,40 @@ VCM and VREF must be quiet. The tie samples VCM twice a frame and the summing no
 
 ## Electrical characteristics
 
-Unless a row says otherwise, every figure comes from `signoff sim signoff/padchop.toml BENCH` run bench by bench at each row's corners and samples on the tree of commit cb285d2, outside CI. Rows marked "release run" come from `signoff run --release` of `signoff/padchop.toml` and `signoff/ota.toml` on commit fea7fd4, whose OTA, bias and comparator have not changed since. Transistor figures come from the whole converter or the block's bench with the OTA core extracted from its layout and every other block as a schematic with estimated wire loads. Model figures come from the frame model (`doc/model.md`) with parameters measured on the transistors at the same corner and mismatch sample. Noise figures are estimates from `.noise`.
+Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone of commit 20df4dd with an empty HOME: its `signoff run` of `signoff/padchop.toml` and of `signoff/ota.toml`. Rows marked `make mismatch` come from that target on commit 913f5d0. Transistor figures simulate the OTA core from its extracted layout and every other block from its schematic.
 
 | Characteristic | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| SNDR, worst case | 10 Hz band, OSR 3000, full 0.3 pF sine, worst of 384 cases: baselines 4.5, 5.0 and 5.5 pF, 8 residuals across a trim step, tones at 1.5, 2.6, 4.7 and 7.7 Hz, 4 seeds; VREF and VCM noise at their limits | 85.54 dB | 85.91 dB | 85.09 dB | at least 84 dB | model |
-| SNDR, mean | the same 384 cases | 87.36 dB | 87.76 dB | 86.74 dB | | model |
-| SNDR with mismatch | worst case as above, 8 samples | 85.36 to 85.98 dB | 85.69 to 86.18 dB (4 samples, `make mismatch`) | 84.94 to 85.47 dB (4 samples, `make mismatch`) | at least 84 dB | model |
-| SNDR without noise | worst of the same baselines, residuals and tones | 91.50 dB | 89.72 dB | 91.68 dB | | model |
-| Residual baseline after trim | baselines 4.5 to 5.5 pF in 1 fF steps, share of the 0.3 pF span | 1.630% | 1.974% | 1.267% | at most 2% | model |
-| Residual baseline after trim with mismatch | as above, 8 samples at tt, 4 at the extremes (`make mismatch`) | 1.633 to 1.698% | 1.979 to 2.039% | 1.253 to 1.355% | at most 2% at tt | model |
-| Residual baseline before trim | code 0 | 333.1% | 333.3% | 333.4% | reported | model |
-| 1 Hz noise, unchopped over chopped | dC = 0.15 pF, 0.5 to 2 Hz, mean of 6 seeds | 13.7 dB | 15.3 dB | 11.6 dB | at least 20 dB (stretch, not met) | model |
+| SNDR, worst case | 10 Hz band, OSR 3000, full 0.3 pF sine, worst of 384 cases: baselines 4.5, 5.0 and 5.5 pF, 8 residuals across a trim step, tones at 1.5, 2.6, 4.7 and 7.7 Hz, 4 seeds; VREF and VCM noise at their limits; measured leak and memory | 85.25 dB | 85.93 dB | 85.04 dB | at least 84 dB | model |
+| SNDR, mean | the same 384 cases | 87.27 dB | 87.57 dB | 86.63 dB | | model |
+| SNDR with mismatch | worst case as above, 8 samples | 85.24 to 85.80 dB | 85.56 to 85.99 dB (4 samples, `make mismatch`) | 84.79 to 85.12 dB (4 samples, `make mismatch`) | at least 84 dB | model |
+| SNDR without noise | worst of the same baselines, residuals and tones | 91.10 dB | 89.64 dB | 92.44 dB | | model |
+| Residual baseline after trim | baselines 4.5 to 5.5 pF in 1 fF steps, share of the 0.3 pF span | 1.634% | 1.979% | 1.183% | at most 2% | model |
+| Residual baseline after trim with mismatch | as above, 8 samples at tt, 4 at the extremes (`make mismatch`) | 1.631 to 1.678% | 1.986 to 2.027% | 1.288 to 1.369% | at most 2% at tt | model |
+| Residual baseline before trim | code 0 | 333.2% | 333.3% | 333.2% | reported | model |
+| 1 Hz noise, unchopped over chopped | dC = 0.15 pF, 0.5 to 2 Hz, mean of 6 seeds | 13.7 dB | 15.6 dB | 11.6 dB | at least 20 dB (stretch, not met) | model |
 | Density | 48 decisions at dC = 0.15 pF, ideal 0.5 | 0.521 | 0.500 | 0.542 | 0.46 to 0.54 at tt, 0.44 to 0.56 | transistors |
 | Density with mismatch | as above, 3 samples | 0.521 | 0.500 (`make mismatch`) | 0.542 (`make mismatch`) | 0.46 to 0.54 at tt | transistors |
 | Model against transistors | the same 48 decisions with the dither, share of the density's full scale | 0.0% | 0.0% | 0.0% | at most 4% | transistors and model |
+| Leak per frame | plates held, signed, the larger chop phase, from the calibration walk, resolved to about 1e-4 | 8.0e-5 | 8.8e-5 | 1.86e-4 | within 5e-4 | transistors |
+| Leak per frame with mismatch | as above, 8 samples at tt, 4 at the extremes (`make mismatch`) | -9.1e-5 to 2.23e-4 | -5.5e-5 to 2.0e-4 | -5.1e-5 to 3.5e-4 | within 5e-4 at tt | transistors |
 | Supply current | converting | 42.5 uA | 32.9 uA | 58.5 uA | at most 60 uA at tt | transistors |
 | Integrated share of the plate charge | steady-state frame steps at dC of 0 and 0.3 pF, smaller branch | 0.940 | 0.942 | 0.936 | at least 0.7 | transistors |
-| Slope difference of the FB branches | steady state, high against low | 0.35% | 0.39% | 0.25% | | transistors |
+| Slope difference of the FB branches | steady state, high against low | 0.35% | 0.36% | 0.29% | | transistors |
 | Trim step | one unit, AC | 9.81 fF | 11.90 fF | 8.00 fF | | transistors |
 | Dither plates | AC, D0 to D2 | 57, 114, 229 fF | 66, 132, 264 fF | 49, 98, 197 fF | | transistors |
-| OTA DC gain | under the integrator load | 83.6 dB | 83.1 dB | 81.3 dB | at least 70 dB at ss_cold | extracted OTA, release run |
-| Differential phase margin | worst of SNS on SP, SNS open, reset closed | 76.8 deg | 68.3 deg | 77.0 deg | at least 60 deg | extracted OTA, release run |
-| CMFB phase margin | | 93.4 deg | 95.8 deg | 91.3 deg | at least 45 deg | extracted OTA, release run |
-| Sense-node noise | `.noise` of v(SNS), weighted for the two samples of a frame | 21.6 uV | 17.8 uV | 26.1 uV | at most 27.2 uV | extracted OTA, release run |
-| Bias start-up | after a supply ramp from 0 V | 3.19 us | 4.68 us | 2.63 us | at most 20 us | schematic, release run |
-| Bias start-up with mismatch | 8 samples | 3.29 us (worst) | | | at most 20 us | schematic, release run |
-| Comparator offset | 3 sigma of 8 samples | 3.3 mV | | | at most 10 mV | schematic, release run |
+| OTA DC gain | under the integrator load | 83.6 dB | 83.1 dB | 81.3 dB | at least 70 dB at ss_cold | extracted OTA |
+| Differential phase margin | worst of SNS on SP, SNS open, reset closed | 79.3 deg | 74.6 deg | 78.9 deg | at least 60 deg | extracted OTA |
+| CMFB phase margin | | 93.4 deg | 95.7 deg | 91.3 deg | at least 45 deg | extracted OTA |
+| Sense-node noise | `.noise` of v(SNS), weighted for the two samples of a frame | 21.9 uV | 18.3 uV | 26.4 uV | at most 27.2 uV | extracted OTA |
+| Bias start-up | after a supply ramp from 0 V | 3.19 us | 4.68 us | 2.63 us | at most 20 us | schematic |
+| Bias start-up with mismatch | 8 samples | 3.29 us (worst) | | | at most 20 us | schematic |
+| Comparator offset | 3 sigma of 8 samples | 3.3 mV | | | at most 10 mV | schematic |
 | VREF current with VDD down | VDD from its corner value to 0 V, VREF at 1.5 V | 0.011 uA | 0.0008 uA | 0.53 uA | at most 1 uA | transistors |
 | Recovery from overload | density over the 48 decisions after code 0 on a 5.5 pF baseline is replaced by the searched code, without an rst_n pulse | 0.521 | | | 0.44 to 0.56 | transistors |
-| Sequencer | self-checking testbench and reset test in Icarus | 0 failures, 0 unknown outputs | | | 0 | RTL, on the tree of 6b34402 |
-| Sequencer layout | stock OpenROAD flow on sky130hd, 960 kHz, 5% derate | 0 violations, slack 0.174 ns slow and 0.119 ns fast | | | 0 violations, slack of at least 0 | flow, the flow's own extraction, on the tree of 6b34402 |
-| OTA core area | as drawn | 127,170 um2 | | | | layout |
+| Sequencer | self-checking testbench and reset test in Icarus | 0 failures, 0 unknown outputs | | | 0 | RTL |
+| Sequencer layout | stock OpenROAD flow on sky130hd, 960 kHz, 5% derate | 0 violations, slack 0.174 ns slow and 0.119 ns fast | | | 0 violations, slack of at least 0 | flow, the flow's own extraction |
+| OTA core area | as drawn | 125,940 um2 | | | | layout |
 
 The density window of 0.04 is 36 fF of input, and one decision in 48 is 18.75 fF, so the density rows hold the converter's function and the model's agreement holds its accuracy against the transistors. The worst SNDR cases are tones of the first-order loop at residuals of a fraction of a trim step, which the dither plates lower: without them the worst cases were 83.2, 83.4 and 84.6 dB. The frame-transfer bench does not yet resolve the transfer's shape at the 10 aF that the SNDR hangs on (`doc/model.md`), so the SNDR is stated with one straight step.
 
@@ -112,7 +114,7 @@ A frame is 16 clocks and makes one decision.
 | Clock | P2 | P1 | Tie | PLATE | Event |
 |---|---|---|---|---|---|
 | 0 | 0 | 0 | 1 | A | CHOP toggles, FB takes the decision of clock 15 |
-| 1 | 0 | 0 | 1 | A | the OTA settles after the chop swap |
+| 1 | 0 | 0 | 1 | A | the OTA settles the chopped offset step |
 | 2 to 7 | 1 | 0 | 0 | A, then B from clock 3 | SNS on SP |
 | 8 | 0 | 0 | 1 | B | SNS dumps its sample into VCM |
 | 9 to 14 | 0 | 1 | 0 | B, then A from clock 10 | SNS on SN |
@@ -130,7 +132,7 @@ VREF may be present while VDD is down. The plate drivers and the trim pass devic
 
 ## Curves
 
-The curves are drawn by `doc/plots.py` (`make plots`) from the run folders of the release run and of `make transfer`, both on the converter before the dither plates; they have not been redrawn since.
+The curves are drawn by `doc/plots.py` (`make plots`) from the run folders of the release run and of `make transfer`, both on the converter before the dither plates and before the second chopper moved between the OTA's stages; they have not been redrawn since, except the layout picture.
 
 ![Model output spectrum](model_spectrum.png)
 
@@ -150,7 +152,7 @@ The noise budget's in-band terms per corner from `ota_noise` and `ota_ac` (estim
 
 ![OTA core layout](ota_layout.png)
 
-The OTA core as drawn by `layout/ota.py`, 278.8 by 456.2 um.
+The OTA core as drawn by `layout/ota.py`, 278.8 by 451.8 um.
 
 ## Limits of what was simulated
 

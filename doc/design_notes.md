@@ -46,6 +46,8 @@ Failures met while designing padchop, each with its cause and its fix. Figures c
 
 **A planted fault that stopped the bench instead of failing its row.** With transfer_share in the frame-transfer bench, the reset_gates_swapped fault made the trim search's range check stop the run (CB read 4.97 pF and CR 2.43 pF in the broken reset state), so the row had no value and the fault check counted it as an error, not a catch (the first `.ci/run` on commit 65db9db). A first repair read the sensor without the range check and went on, but at ss_cold the broken reset state then gave a negative trim weight and the code search stopped instead (the second `.ci/run`, on commit 2c4ce06). Now, where the reset-state AC runs cannot be read, the bench clocks the warm-up frames and one block more with FB alternating and takes the feedback plates' capacitance from their instances; in either case, after the warm-up frames, where FB-low frames do not step OP - ON up and FB-high frames down by at least a tenth of the feedback charge, it prints that share as transfer_share and takes no other figure. The patched copy reads -0.0003, -0.0010 and -0.0002 at tt, ss_cold and ff_hot.
 
+**Leak read from one-sided holds and a drift.** The first leak bench moved OP - ON up to a state and held the plates there, so every positive state was reached from below and every negative one from above. The summing nodes' common mode that a plate frame leaves decays by about 19% a frame through the tie, and each transfer turns part of it into a differential step, so a held frame after a run of steps in one direction steps on by a few tens of microvolts in the same direction, and that tail read as a leak with the sign of the state. The calibration now walks OP - ON through ±50 and ±100 mV from both sides and fits the tail with the decay that the measured capacitances give. The walk's held frames also drift slowly after the reset (the injection of a frame moves by 0.1 mV over the walk at ff_hot), and since the walk goes up, down and up again in time, the drift read as a leak too: without it the fit gave -6e-5 at tt and -3.6e-4 at ff_hot, and moved by 2e-4 between walks with two and three held frames. A quadratic drift of the injection in time took the residual from 4.1 to 0.4 uV at tt and from 16.3 to 2.6 uV at ff_hot, and the two walks then agreed within 6e-5 with the same decay.
+
 ## Sequencer flow
 
 **Reset removal before repair.** Before repair the removal checks from rst_n to the counter failed by up to 0.9 ns. The repair after the clock tree, with a hold margin of 0.1 ns, put in three hold buffers, and both corners then end with about 0.11 ns of hold slack (the flow's own extraction).
@@ -114,6 +116,8 @@ Three other tries moved the figure little and were dropped: 4 and 8 pF of load o
 **Reset-state margin with the anchors.** In reset the anchors hang on the OTA outputs through the reset switches, and the margin fell to 54 deg with 25 pF anchors at ff_hot. Smaller reset switches made it worse (58.6 deg), larger ones helped a little (64.7 deg). Doubling the nulling resistor to 10.4 kohm moves the zero onto the output pole and gives 68 to 82 deg over the corners with 34 pF.
 
 **Filter short that never conducted.** The first short across the mirror-gate filter was a minimum pfet gated low in reset. Its source sits at IB, 1.1 V below VDD, so it never turned on at ss_cold and tt, and the OTA current was still 1.7% low when the reset ended at ss_cold (`ota_start`). It is now an nfet gated by the second reset inverter, and the current settles within 1% in 12.4 us at ss_cold.
+
+**Leak from the output chopper.** With the output chopper after the second stage, every chop swap flipped the core's outputs against OP and ON, so the second stage and its 31.5 pF of Miller capacitance a side had to slew by twice the integrator state each frame. At ss_cold with OP - ON at +147 mV, OP - ON read 46 mV at the end of clock 1, the summing nodes had taken a 42 mV differential kick through CINT, and SP - SN was still 0.81 mV when P2 opened at the end of clock 7, against 7 uV at a state of zero (waveforms of a held-plate run, extracted OTA). At ff_hot the summing nodes were still 10 mV apart when P2 closed and 27 uV apart when it opened. The sense node carried that state-dependent error to VCM at each opening. The model bench's calibration walk read it as a leak of 1.21e-3 and 1.10e-3 a frame in chop phases 0 and 1 at ss_cold, 4.6e-4 and 2.6e-4 at tt and 3.7e-4 and 1.3e-4 at ff_hot, against 3.5e-5 to 5.1e-5 from the small-signal formula C_SNS / (A CINT), and with it the model's worst case fell to 82.09 dB at ss_cold. The second chopper now sits between the two stages, inside the Miller loop, so only the first stage's output of a few millivolts changes sign at a swap. The leak is then 8.0e-5 at tt, 9.7e-5 at ss_cold and 1.9e-4 at ff_hot, alike in both chop phases, and the worst case 85.67, 85.92 and 85.02 dB (`signoff sim signoff/padchop.toml model` at each corner on commits 5c834f1 and 913f5d0, with the benches of 913f5d0).
 
 ## Excitation
 
