@@ -329,9 +329,7 @@ def frame_steps(states, feedback, schedule=CALIBRATION, decay=None):
             refit = measure.held_fit(states, moves, positions=frame_loop.MEMORY_TERMS, decay=other, drift=DRIFT_TERMS)
             resolution = max(resolution, *(abs(a - b) for a, b in zip(refit["leak"], leak)))
     steps = np.diff(states)
-    further = [0.0] * len(steps)
-    for frame in range(len(memory) + 1, len(steps)):
-        further[frame] = steps[frame - len(memory) - 1] + (decay or 0.0) * further[frame - 1]
+    further = held["tails"]
 
     # a plate frame's own plate charge, without its injection and its drift, the leak of its state
     # and the memory of the frames before

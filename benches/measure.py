@@ -167,8 +167,8 @@ def held_fit(states, moves, positions=2, decay=None, drift=0, release_frames=3, 
     left out. With halves, each phase's leak is also fitted on the states above and below zero
     alone, with the memory, tail and drift of the whole record. Returns a dict of leak
     (L_0, L_1), injection (a_0, a_1) at the end of the record, memory (mu_1 ...), tail nu
-    (0 without a decay), drift (d_1 ...), residual (rms, V) and, with halves, leak_positive and
-    leak_negative."""
+    (0 without a decay), drift (d_1 ...), residual (rms, V), tails (T_n of every frame) and, with
+    halves, leak_positive and leak_negative."""
     states = [finite(state, f"state {index}") for index, state in enumerate(states)]
     moves = [bool(move) for move in moves]
     if len(states) != len(moves) + 1:
@@ -232,6 +232,7 @@ def held_fit(states, moves, positions=2, decay=None, drift=0, release_frames=3, 
         "tail": solution[tail_at] if decay is not None else 0.0,
         "drift": tuple(drifts),
         "residual": float(np.sqrt(np.mean(residuals ** 2))),
+        "tails": tuple(tails),
     }
     if halves:
         # states within 10 mV of zero belong to both halves
