@@ -318,3 +318,21 @@ A fresh reviewer read the specification and the plan with the second chopper mov
      - low
      - The reasons are restated. The clock between the swap and the transfers is kept, because the chopped offset step still settles in it.
      - ``logic`` (asserted gaps)
+
+Documents against the runs
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - Documents claimed VREF under 1 uA while VDD rises, gave 1.183% at ff_hot against half a step of 1.333%, let a trim read keep the farther tied code, and omitted D0 to D2.
+     - low
+     - README and datasheet restated.
+     - none

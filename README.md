@@ -59,7 +59,7 @@ The sequencer (`rtl/sequencer.sv`) has the ports clk, rst_n, comp, chop_en and t
 
 - VCM must be a quiet reference, with at most 5 uV rms of sampled noise (for example 30 nV/sqrt(Hz) behind 100 ohm and 100 nF). The tie samples it twice a frame and the summing nodes pass it to the two openings. The testbenches drive it through 100 ohm with 10 nF on the board.
 - VREF must carry at most 10 uV rms of sampled noise (for example 30 nV/sqrt(Hz) behind 2 ohm and 1 uF). About half of the 12 pF of plates sample it four times a frame.
-- VREF may be present while VDD is down. The plate drivers and the trim pass devices take their gates from latching level shifters on VREF, so VREF draws less than 1 uA with VDD anywhere from its corner value down to 0 V (`vref_sequence`).
+- VREF may be present while VDD is down. The plate drivers and the trim pass devices take their gates from latching level shifters on VREF. VREF draws less than 1 uA while VDD falls from its corner value to 0 V (`vref_sequence`). While VDD rises from 0 V with VREF present, VREF draws more than 1 uA for part of the rise, because the level shifters' inputs are undefined there.
 - VCM must not be present while VDD is down. The n-wells of the mid-rail transmission gates sit on VDD, so VCM feeds VDD through them (7 to 34 uA with VDD at 0 V). On a chip VCM is normally derived from VDD.
 - The trim code may be written at any time while VDD is in its range. The sequencer must see the same code as the T0 to T6 pins, because it restarts the integrator on a code change and so clears the charge that a wrong code piled up (`overload`).
 
@@ -87,7 +87,7 @@ The figures below come from `.ci/run` on a clean clone of commit 20df4dd with an
 |---|---|---|---|---|
 | SNDR in 10 Hz at OSR 3000, full-span sine, worst of a sweep of 384 cases (baselines 4.5, 5.0 and 5.5 pF, 8 residuals across a trim step, 4 tones, 4 seeds), references at their noise limits, measured leak and memory | at least 84 dB | 85.04 dB | ff_hot (85.25 at tt, 85.93 at ss_cold; means 86.63, 87.27 and 87.57 dB) | model |
 | SNDR, typical with mismatch (8 samples) | at least 84 dB | 85.24 dB | tt (85.24 to 85.80) | model |
-| Residual baseline after trim, 4.5 to 5.5 pF | at most 2% | 1.979% | ss_cold (1.634% at tt, 1.183% at ff_hot) | model |
+| Residual baseline after trim, 4.5 to 5.5 pF | at most 2% | 1.979% | ss_cold (1.634% at tt, 1.333% at ff_hot, half its 8.00 fF step, which the 1 fF grid misses) | model |
 | Residual baseline after trim, with mismatch (8 samples) | at most 2% | 1.678% | tt | model |
 | Residual baseline before trim | reported | 333.0 to 333.3% | every corner | model |
 | 1 Hz noise, unchopped over chopped, mean of seeds 1 to 6 (stretch) | at least 20 dB | 11.55 dB, not met | ff_hot (13.66 at tt, 15.59 at ss_cold) | model |

@@ -10,24 +10,25 @@ padchop is a capacitance-to-digital converter for a differential MEMS pressure s
  EXT --||-- CT (trim, 7 bit)  +--/-- SP ---------+  +--------+  |
  FB  --||-- CREF + CHR        |       CK 34 pF --+--| CH1    |--+-- ON --+
  PLATE-||-- CO             SNS--/-- VCM (tie)       |  OTA   |           +--> comparator --> COMP
-            (all on SNS)      |       CK 34 pF --+--| CH2    |--+-- OP --+
+ D0..D2-||-- CD (dither)      |       CK 34 pF --+--| CH2    |--+-- OP --+
+            (all on SNS)      |                     |        |  |
                               +--/-- SN ---------+  +--------+  |
                                  P1              +------||------+
                                                      CINT 25 pF
 
- sequencer: CLK 960 kHz -> P1 P2 PLATE FB CHOP STROBE RSTI; COMP -> FB, count
+ sequencer: CLK 960 kHz -> P1 P2 PLATE FB CHOP STROBE RSTI D0..D2; COMP -> FB, count
  bias: constant-gm beta multiplier -> 1 uA to the OTA and 1 uA to the comparator
 ```
 
 | Block | Content |
 |---|---|
-| excite | plate drivers on VREF behind level shifters, CREF (0.3 pF), CHR (0.6 pF), CO (0.3 pF), the transfer switches and the sense-node tie |
+| excite | plate drivers on VREF behind level shifters, CREF (0.3 pF), CHR (0.6 pF), CO (0.3 pF), the dither plates CD (57, 114 and 229 fF), the transfer switches and the sense-node tie |
 | trim | seven binary groups of 2.065 um cap_mim_m3_1 units (9.8 fF typical) |
 | ota | input chopper, two-stage fully differential Miller OTA with the second chopper between its stages, resistive-sense CMFB (the drawn core) |
 | integrator | the OTA, CINT, the anchors CK from each summing node to VCM, the reset switches |
 | comparator | preamplifier, StrongARM latch, set-reset latch |
 | bias | constant-gm beta multiplier on res_high_po with start-up |
-| sequencer | phases, chop, feedback bit and the count of ones (rtl/sequencer.sv) |
+| sequencer | phases, chop, feedback bit, dither bits, overload restart and the count of ones (rtl/sequencer.sv) |
 
 ## Pins
 
@@ -40,6 +41,7 @@ padchop is a capacitance-to-digital converter for a differential MEMS pressure s
 | EXS, EXR | output | drives of the sensor plate CS and of the sensor's reference plate CR |
 | T0 to T6 | input | trim code, T0 the least significant bit |
 | P1, P2, PLATE, FB, CHOP, STROBE, RSTI | input | phases from the sequencer |
+| D0 to D2 | input | dither bits from the sequencer, 57, 114 and 229 fF plates |
 | COMP | output | comparator decision to the sequencer |
 
 | Sequencer port | Direction | Description |
@@ -48,9 +50,12 @@ padchop is a capacitance-to-digital converter for a differential MEMS pressure s
 | rst_n | input | asynchronous reset, active low |
 | comp | input | from COMP |
 | chop_en | input | low holds CHOP still (unchopped mode) |
+| trim[6:0] | input | the code on T6 to T0 |
 | p1, p2, plate, fb, chop, strobe, rst_int | output | to the analog pins of the same names (rst_int to RSTI) |
 | count[15:0] | output | ones in the bitstream since reset |
 | valid | output | high for one clock at each decision |
+| dither[2:0] | output | to D2 to D0 |
+| overload | output | set by a run of eight equal decisions, cleared by rst_n |
 
 ## Operating conditions
 
@@ -78,8 +83,8 @@ Unless a row says otherwise, every figure comes from `.ci/run` on a clean clone 
 | SNDR, mean | the same 384 cases | 87.27 dB | 87.57 dB | 86.63 dB | | model |
 | SNDR with mismatch | worst case as above, 8 samples | 85.24 to 85.80 dB | 85.56 to 85.99 dB (4 samples, `make mismatch`) | 84.79 to 85.12 dB (4 samples, `make mismatch`) | at least 84 dB | model |
 | SNDR without noise | worst of the same baselines, residuals and tones | 91.10 dB | 89.64 dB | 92.44 dB | | model |
-| Residual baseline after trim | baselines 4.5 to 5.5 pF in 1 fF steps, share of the 0.3 pF span | 1.634% | 1.979% | 1.183% | at most 2% | model |
-| Residual baseline after trim with mismatch | as above, 8 samples at tt, 4 at the extremes (`make mismatch`) | 1.631 to 1.678% | 1.986 to 2.027% | 1.288 to 1.369% | at most 2% at tt | model |
+| Residual baseline after trim | baselines 4.5 to 5.5 pF in 1 fF steps, share of the 0.3 pF span | 1.634% | 1.979% | 1.333% (half its 8.00 fF step, which the 1 fF grid misses) | at most 2% | model |
+| Residual baseline after trim with mismatch | as above, 8 samples at tt, 4 at the extremes (`make mismatch`) | 1.631 to 1.678% | 1.986 to 2.027% | largest 1.369% on the 1 fF grid, which can miss the middle of a step near 8 fF | at most 2% at tt | model |
 | Residual baseline before trim | code 0 | 333.2% | 333.3% | 333.2% | reported | model |
 | 1 Hz noise, unchopped over chopped | dC = 0.15 pF, 0.5 to 2 Hz, mean of 6 seeds | 13.7 dB | 15.6 dB | 11.6 dB | at least 20 dB (stretch, not met) | model |
 | Density | 48 decisions at dC = 0.15 pF, ideal 0.5 | 0.521 | 0.500 | 0.542 | 0.46 to 0.54 at tt, 0.44 to 0.56 | transistors |
@@ -124,11 +129,11 @@ Each frame moves a differential charge of 2 VREF (CS + CO - CR - CT - FB (CREF +
 
 ## Trim procedure
 
-The trim code is found with the sensor at the pressure that is to read as the bottom of the span (dC = 0), where the ideal density is CO / (CREF + CHR) = 1/3. The code may be written at any time: the sequencer reads it through a two-flop synchroniser and restarts the integrator reset at the next frame boundary whenever it changes, so the charge that a wrong code piled up is cleared, and it restarts the reset by itself after a run of eight equal decisions (an overload, flagged on `overload` until rst_n). A one-clock rst_n pulse after a write does the same and is not needed. The count restarts only with rst_n, so the density is read from the change of count over a window after the write. The density is then read from count over at least 3000 decisions (50 ms, so one decision is 0.3 fF), and the code whose density lies nearest the ideal is kept. A binary array with mismatch need not be monotonic, so the codes on either side of the best are tried as well. With the nearest code the residual baseline is at most half a step, which is 5.95 fF (1.98% of the span) at the high-capacitance corner.
+The trim code is found with the sensor at the pressure that is to read as the bottom of the span (dC = 0), where the ideal density is CO / (CREF + CHR) = 1/3. The code may be written at any time: the sequencer reads it through a two-flop synchroniser and restarts the integrator reset at the next frame boundary whenever it changes, so the charge that a wrong code piled up is cleared, and it restarts the reset by itself after a run of eight equal decisions (an overload, flagged on `overload` until rst_n). A one-clock rst_n pulse after a write does the same and is not needed. The count restarts only with rst_n, so the density is read from the change of count over a window after the write. The density is then read from count over at least 3000 decisions (50 ms, so one decision is about 0.3 fF at tt), and the code whose density lies nearest the ideal is kept. The count of a first-order loop over a window is uncertain by one decision, from the integrator's state at either end. Where the two codes nearest the ideal read within one decision of each other, both must be read again over a window long enough to tell them apart, because at the high-capacitance corner the farther one can leave more than 2% of the span. A binary array with mismatch need not be monotonic, so the codes on either side of the best are tried as well. With the nearest code the residual baseline is at most half a step, which is 5.95 fF (1.98% of the span) at the high-capacitance corner.
 
 ## Power sequencing
 
-VREF may be present while VDD is down. The plate drivers and the trim pass devices take their gates from latching level shifters on VREF, so VREF draws less than 1 uA with VDD anywhere from its corner value down to 0 V. VCM must not be present while VDD is down, because the n-wells of the mid-rail transmission gates sit on VDD and VCM then feeds VDD through them (7 to 34 uA with VDD at 0 V). On a chip VCM is normally derived from VDD. The trim code must not change while VDD is below its range, because the trim level shifters cannot flip there.
+VREF may be present while VDD is down. The plate drivers and the trim pass devices take their gates from latching level shifters on VREF, and VREF draws less than 1 uA while VDD falls from its corner value to 0 V (`vref_sequence`). While VDD rises from 0 V with VREF present, VREF draws more than 1 uA for part of the rise, because the level shifters' inputs are undefined there. VCM must not be present while VDD is down, because the n-wells of the mid-rail transmission gates sit on VDD and VCM then feeds VDD through them (7 to 34 uA with VDD at 0 V). On a chip VCM is normally derived from VDD. The trim code must not change while VDD is below its range, because the trim level shifters cannot flip there.
 
 ## Curves
 

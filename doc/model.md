@@ -112,7 +112,7 @@ The figures below come from the model bench in `.ci/run` on a clean clone of com
 | The same sweep with noiseless references, worst | 85.79 dB | 86.11 dB | 85.40 dB | |
 | Noiseless worst, dithered and undithered | 91.10, 85.72 dB | 89.64, 85.69 dB | 92.44, 86.68 dB | |
 | Longest run of equal decisions (restart at 8) | 3 | 3 | 4 | 3 |
-| Residual baseline after trim | 1.634% | 1.979% | 1.183% | 1.631 to 1.678% |
+| Residual baseline after trim | 1.634% | 1.979% | 1.333% (half its 8.00 fF step, which the 1 fF grid misses) | 1.631 to 1.678% |
 | Residual baseline at code 0 | 333.2% | 333.3% | 333.2% | |
 | 1 Hz noise, unchopped over chopped, mean of seeds 1 to 6 (least, greatest) | 13.66 dB (11.88, 15.27) | 15.59 dB (13.20, 16.88) | 11.55 dB (9.65, 12.89) | |
 | C_SNS | 13.50 pF | 13.98 pF | 13.06 pF | |
